@@ -1,0 +1,34 @@
+* ocalock wake at a forced band code
+.include ../spice/vco.spice
+.include ../spice/lo_core.spice
+.include ../spice/divider_chain.spice
+.include ../spice/ocalock.spice
+.include ../spice/ocalock_ctrl_cosim.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param t_en=2n
+.param vtune_level={vdd/2}
+.include macro_inputs.spice
+
+* TANK NOISE
+* Seeded white current across each tank for the whole run, sized from .noise.
+inoise_vco xdut.xcore.vco_p xdut.xcore.vco_n dc 0 trrandom(2 2p 0 {vco_noise_sigma} 0)
+inoise_ilfd lo_p lo_n dc 0 trrandom(2 2p 0 {ilfd_noise_sigma} 0)
+.param vco_noise_sigma=2u
+.param ilfd_noise_sigma=1.5u
+.ic v(xdut.xcore.vco_p)={vdd+0.5m} v(xdut.xcore.vco_n)={vdd-0.5m} v(lo_p)=0.5m v(lo_n)=-0.5m
+
+.control
+set num_threads=1
+save v(xdut.xcore.vco_p) v(xdut.xcore.vco_n) v(lo_p) v(lo_n) v(clk_count) v(enable)
+tran 2p 100n 0 2p
+let vco = v(xdut.xcore.vco_p) - v(xdut.xcore.vco_n)
+let lo = v(lo_p) - v(lo_n)
+let clk = v(clk_count)
+let enable = v(enable)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wake.txt vco lo clk enable
+.endc
+.end

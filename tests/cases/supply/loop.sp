@@ -1,0 +1,2 @@
+* include loop
+.include loop.sp

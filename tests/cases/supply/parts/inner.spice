@@ -1,0 +1,1 @@
+.model probe d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/probe.vvp"]

@@ -1,0 +1,62 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=vss}
+C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=vtune}
+C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=vctl}
+C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=mid}
+C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=midb}
+C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=en}
+C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=enb}
+T {TUNE PATH} 0 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=5: about 1 kohm near the low end of the tune range"}
+C {devices/lab_pin.sym} 20 170 2 0 {name=l1 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=midb}
+C {devices/lab_pin.sym} 20 230 2 0 {name=l3 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 20 200 2 0 {name=l4 sig_type=std_logic lab=vss}
+T {W=5: about 1 kohm near the low end of the tune range} 40 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M2 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=10: carries the high end of the tune range"}
+C {devices/lab_pin.sym} 320 230 2 0 {name=l5 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 320 170 2 0 {name=l7 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 320 200 2 0 {name=l8 sig_type=std_logic lab=vdd}
+T {W=10: carries the high end of the tune range} 340 240 0 0 0.15 0.15 {}
+T {MID-SUPPLY HOLD} 0 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M3 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=8: 0.4 kohm, keeps the divider offset under 5 mV"}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l9 sig_type=std_logic lab=top1}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l10 sig_type=std_logic lab=midb}
+C {devices/lab_pin.sym} 20 570 2 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 600 2 0 {name=l12 sig_type=std_logic lab=vdd}
+T {W=8: 0.4 kohm, keeps the divider offset under 5 mV} 40 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M4 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=8: as M3, opens the divider when disabled"}
+C {devices/lab_pin.sym} 320 630 2 0 {name=l13 sig_type=std_logic lab=top2}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l14 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 320 570 2 0 {name=l15 sig_type=std_logic lab=top1}
+C {devices/lab_pin.sym} 320 600 2 0 {name=l16 sig_type=std_logic lab=vdd}
+T {W=8: as M3, opens the divider when disabled} 340 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 600 0 0 {name=R1 L=42 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=42: 45 kohm, 20 uA with R2"}
+C {devices/lab_pin.sym} 600 570 2 0 {name=l17 sig_type=std_logic lab=top2}
+C {devices/lab_pin.sym} 600 630 2 0 {name=l18 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {L=42: 45 kohm, 20 uA with R2} 620 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=R2 L=43 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=43: one micron over R1 to cancel the drop in M3 and M4"}
+C {devices/lab_pin.sym} 900 570 2 0 {name=l20 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 900 630 2 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {L=43: one micron over R1 to cancel the drop in M3 and M4} 920 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M5 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=5: passes vdd/2 to the varactor in about 10 ns"}
+C {devices/lab_pin.sym} 1220 570 2 0 {name=l23 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l24 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=l25 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 1220 600 2 0 {name=l26 sig_type=std_logic lab=vss}
+T {W=5: passes vdd/2 to the varactor in about 10 ns} 1240 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M6 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=10: completes the gate at high vdd"}
+C {devices/lab_pin.sym} 1520 630 2 0 {name=l27 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l28 sig_type=std_logic lab=midb}
+C {devices/lab_pin.sym} 1520 570 2 0 {name=l29 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 1520 600 2 0 {name=l30 sig_type=std_logic lab=vdd}
+T {W=10: completes the gate at high vdd} 1540 640 0 0 0.15 0.15 {}
