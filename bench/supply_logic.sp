@@ -48,9 +48,9 @@ cready ready 0 20f
 .control
 set num_threads=1
 save i(vsupply)
-tran 10p 400n
-* Ten whole reference cycles after the synchroniser has released.
-meas tran idd_avg avg i(vsupply) from=87.5n to=400n
+tran 10p 200n
+* Whole reference cycles after the synchroniser has released.
+meas tran idd_avg avg i(vsupply) from=87.5n to=181.25n
 let idd_logic_ma = -idd_avg*1e3
 echo "idd_logic_ma = $&idd_logic_ma"
 echo "note: the counter and search are not built yet; this is the current of the logic that exists"

@@ -1,0 +1,69 @@
+* ocalock VCO start-up at code 0, fine-tune end of most capacitance
+.include ../spice/vco.spice
+
+.param t_en=2n
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+iiref vdd iref 100u
+riref vdd iref 1meg
+ciref iref 0 100f
+
+* ENABLE
+ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+renable en_drive en 300
+venb enb_drive 0 pwl(0 {vdd} {t_en} {vdd} {t_en+100p} 0)
+renb enb_drive enb 300
+
+* BAND 0 AT VCTL 0.2 V
+rb0 b0 0 300
+rb1 b1 0 300
+rb2 b2 0 300
+rb3 b3 0 300
+vctl vctl_drive 0 0.2
+rctl vctl_drive vctl 1k
+
+* BIAS AND VCO
+xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
+xvco vdd 0 outp outn vctl ib_vco en enb b0 b1 b2 b3 vco
+
+* BUFFER INPUT LOAD
+xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
+xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
+
+* TANK NOISE
+* sigma = sqrt(S/(2 Ts)) = 8 uA, with S = 2.55e-22 A^2/Hz across the tank from .noise (code 0, vctl 0.2 V, tt) and Ts = 2 ps
+inoise outp outn dc 0 trrandom(2 2p 0 8u 0)
+
+.ic v(outp)={vdd+0.5m} v(outn)={vdd-0.5m}
+
+.control
+set num_threads=1
+save outp outn en_drive vdd
+let start_ns = -1
+tran 2p 30n 0 2p
+let vd = v(outp) - v(outn)
+meas tran supply find v(vdd) at=1n
+let vdd_half = supply / 2
+meas tran t_enable when v(en_drive)=$&vdd_half rise=1
+
+* FINAL AMPLITUDE FROM THE LAST 4 NS
+meas tran v_high max vd from=26n to=30n
+meas tran v_low min vd from=26n to=30n
+let amplitude = (v_high - v_low) / 2
+let threshold = 0.9 * amplitude
+
+* FIRST PEAK AT 90 PERCENT
+* A tank that never starts would put the threshold in the noise, so it fails here.
+let t_settle = -1
+meas tran t_settle when vd=$&threshold rise=1 from=$&t_enable
+if amplitude > 0.1
+  let start_ns = (t_settle - t_enable) / 1n
+else
+  echo "startup: no oscillation"
+  let start_ns = -1
+end
+echo "amplitude_v = $&amplitude"
+echo "start_ns = $&start_ns"
+.endc
+.end

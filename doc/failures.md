@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built at the typical corner, with its cause and the fix that went in.
+
+## Bias
+
+- The 200 uA outputs came out 12% low with L = 0.5 devices of 4 and 8 um. PMOS |Vth| near 1 V put the diode's Vsg (1.1 to 1.4 V) far from the outputs' Vsd. The NMOS went to W = 16, L = 1, the PMOS to W = 16, L = 0.35, and the 200 uA outputs to W = 34 (2.125:1).
+
+## VCO
+
+- Fine tune bunched at the top of vctl. With an L = 0.5 varactor, f at vdd/2 sat at 14% of the span, because that device's C-V step lies near vctl = vdd. L = 0.18 spreads the curve, and f at vdd/2 now sits at 43% of the span at typical.
+- The range moved too far at the cap corners. With the fixed capacitance all MIM, the range moved about 5.5%, and f_max at slow came out near 4.96 GHz. Part of it was replaced by NMOS capacitors and the pair widened from 40 to 60 um, which brought slow f_max to 5.017 GHz.
+- Power-down leakage of the bank drivers. Minimum-length pfets in the bank-bit inverters leaked 97 nA each at the fast corner and 85 C. L = 1 pfets and L = 0.5 nfets bring the whole VCO to 0.52 nA.
+- The coverage loop ran every case at code 0. Vectors do not survive into the next run's plot, so the `alter` lines read undefined values. The loop now keeps its values in string variables.
+- The .noise result was empty, because the transient's `save` list carried over. `delete all` before the noise analysis fixes it.
+
+## Divider chain
+
+- The first cml_div2 did not divide. Its tail sat in triode (0.04 to 0.22 V) because the clock common mode (diode Vgs plus 0.2 V) was too low. A wider diode (W = 8), a 3 kOhm offset resistor and a W = 8 clock pair give about 0.3 V across the tail.
+- At the fast corner with a 0.25 V input, stage 2 sat balanced. Its swing was only 0.34 V peak to peak and the hold loop gain was below 1. The data and hold pairs were widened from 2 to 4 um.
+
+## tune_hold
+
+- The mid-supply point was 9.8 mV low because of the drop across the series switches. The lower divider resistor was lengthened to L = 43 against 42.
