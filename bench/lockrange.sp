@@ -1,0 +1,112 @@
+* ocalock divider lock at both fine-tune ends of codes 0, 8 and 15
+.include ../spice/vco.spice
+.include ../spice/lo_core.spice
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+iiref vdd iref 100u
+riref vdd iref 1meg
+ciref iref 0 100f
+
+* ENABLE
+ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+renable en_drive en 300
+venb enb_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+renb enb_drive enb 300
+
+* BAND CODE AND FINE TUNE
+* One run steps through six cases of 28 ns (the first 46 ns, for start-up, and the last 30 ns):
+* code 0 low, code 0 high, code 8 high, code 8 low, code 15 low, code 15 high.
+.param tune_low=0.2 tune_high={vdd-0.2}
+vb0 b0_drive 0 pwl(0 0 130n 0 130.1n {vdd})
+rb0 b0_drive b0 300
+vb1 b1_drive 0 pwl(0 0 130n 0 130.1n {vdd})
+rb1 b1_drive b1 300
+vb2 b2_drive 0 pwl(0 0 130n 0 130.1n {vdd})
+rb2 b2_drive b2 300
+vb3 b3_drive 0 pwl(0 0 74n 0 74.1n {vdd})
+rb3 b3_drive b3 300
+vctl vctl_drive 0 pwl(0 {tune_low} 46n {tune_low} 46.1n {tune_high} 102n {tune_high} 102.1n {tune_low}
++ 158n {tune_low} 158.1n {tune_high})
+rctl vctl_drive vctl 1k
+
+* BIAS
+xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
+
+* VCO, BUFFER AND DIVIDER
+xcore vdd 0 vctl lo_p lo_n ib_vco ib_buf ib_ilfd en enb b0 b1 b2 b3 lo_core
+
+* LO LOADS
+* The second CML stage is stood in for by its input capacitance and wire.
+cload_p lo_p 0 50f
+cload_n lo_n 0 50f
+xdiv1 vdd 0 lo_p lo_n div1p div1n ib_cml1 en enb cml_div2
+cnext_p div1p 0 20f
+cnext_n div1n 0 20f
+
+* TANK NOISE
+* Seeded white current across each tank, sigma = sqrt(S/(2 Ts)) with Ts = 10 ps.
+* VCO: S = 2.55e-22 A^2/Hz (.noise, code 0, vctl 0.2 V, tt). ILFD: S = 9.7e-23 A^2/Hz (.noise, code 0, tt).
+inoise_vco xcore.vco_p xcore.vco_n dc 0 trrandom(2 10p 0 3.6u 0)
+inoise_ilfd lo_p lo_n dc 0 trrandom(2 10p 0 2.2u 0)
+.ic v(xcore.vco_p)={vdd+0.5m} v(xcore.vco_n)={vdd-0.5m} v(lo_p)=0.5m v(lo_n)=-0.5m
+
+.control
+set num_threads=1
+save xcore.vco_p xcore.vco_n lo_p lo_n
+tran 5p 188n 0 5p
+let vco = v(xcore.vco_p) - v(xcore.vco_n)
+let lo = v(lo_p) - v(lo_n)
+
+* FREQUENCIES OVER THE LAST 8 NS OF EACH CASE
+* 36 VCO and 18 LO cycles from the same start. Each crossing is reset first,
+* so that a failed measure never reuses the value of the last case.
+let worst_ppm = 0
+let failed = 0
+let start = vector(6)
+let start[0] = 36.5n
+let start[1] = 64.5n
+let start[2] = 92.5n
+let start[3] = 120.5n
+let start[4] = 148.5n
+let start[5] = 178.5n
+let index = 0
+foreach name c0_low c0_high c8_high c8_low c15_low c15_high
+  let t_from = start[index]
+  let vco_first = -1
+  let vco_last = -1
+  let lo_first = -1
+  let lo_last = -1
+  meas tran vco_first when vco=0 rise=1 from=$&t_from
+  meas tran vco_last when vco=0 rise=37 from=$&t_from
+  meas tran lo_first when lo=0 rise=1 from=$&t_from
+  meas tran lo_last when lo=0 rise=19 from=$&t_from
+  let t_to = t_from + 8n
+  meas tran lo_high max lo from=$&t_from to=$&t_to
+  meas tran lo_low min lo from=$&t_from to=$&t_to
+  if (vco_first > 0) & (vco_last > vco_first) & (lo_first > 0) & (lo_last > lo_first)
+    let f_vco = 36 / (vco_last - vco_first)
+    let f_lo = 18 / (lo_last - lo_first)
+    let error_ppm = abs(f_lo / (f_vco / 2) - 1) * 1e6
+    let f_vco_ghz = f_vco / 1e9
+    let lo_swing_v = (lo_high - lo_low) / 2
+    echo "{$name}_f_vco_ghz = $&f_vco_ghz"
+    echo "{$name}_lo_swing_v = $&lo_swing_v"
+    echo "{$name}_error_ppm = $&error_ppm"
+    if error_ppm > worst_ppm
+      let worst_ppm = error_ppm
+    end
+  else
+    echo "lockrange: no frequency in case $name"
+    let failed = 1
+  end
+  let index = index + 1
+end
+
+* FIGURE
+if failed > 0
+  let worst_ppm = 1e6
+end
+echo "divide_error_ppm = $&worst_ppm"
+.endc
+.end

@@ -1,0 +1,17 @@
+.subckt lo_core vdd vss vctl lop lon ib_vco ib_buf ib_ilfd en enb b0 b1 b2 b3
+
+* VCO AND BUFFER
+xvco vdd vss vco_p vco_n vctl ib_vco en enb b0 b1 b2 b3 vco
+xbuf vdd vss vco_p vco_n inj ib_buf en enb vco_buffer
+
+* DIVIDER
+* The coil centre tap sits at vss, so the LO is centred at 0 V.
+xilfd vdd vss inj lop lon ib_ilfd en enb b0 b1 b2 b3 ilfd
+xcoil lop lon vss coil_4n
+
+* WIRES
+cw_inj inj vss 5f  $ wire estimate
+cw_lop lop vss 10f  $ wire estimate
+cw_lon lon vss 10f  $ wire estimate
+
+.ends lo_core
