@@ -1,5 +1,6 @@
 * ocalock VCO band coverage at codes 0, 7, 8 and 15
 .include ../spice/vco.spice
+.include ../spice/lo_core.spice
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
@@ -25,15 +26,25 @@ rb3 b3_drive b3 300
 vctl vctl_drive 0 0.2
 rctl vctl_drive vctl 1k
 
-* BIAS AND VCO
+* BIAS, VCO, BUFFER AND DIVIDER
 xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
-xvco vdd 0 outp outn vctl ib_vco en enb b0 b1 b2 b3 vco
+xcore vdd 0 vctl lo_p lo_n ib_vco ib_buf ib_ilfd en enb b0 b1 b2 b3 lo_core
 
-* BUFFER INPUT LOAD
-xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
-xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
+* BUFFER, DIVIDER AND LO LOAD
+* The VCO drives the real buffer, which drives the divider's injection gate.
+clo_p lo_p 0 50f
+clo_n lo_n 0 50f
+xdiv1 vdd 0 lo_p lo_n div1p div1n ib_cml1 en enb cml_div2
+cnext_p div1p 0 20f
+cnext_n div1n 0 20f
 
-.ic v(outp)={vdd+0.5m} v(outn)={vdd-0.5m}
+* TANK NOISE
+* Seeded white current across each tank, sigma = sqrt(S/(2 Ts)) with Ts = 10 ps.
+* VCO: S = 2.55e-22 A^2/Hz (.noise, code 0, vctl 0.2 V, tt). ILFD: S = 9.7e-23 A^2/Hz (.noise, code 0, tt).
+inoise_vco xcore.vco_p xcore.vco_n dc 0 trrandom(2 10p 0 3.6u 0)
+inoise_ilfd lo_p lo_n dc 0 trrandom(2 10p 0 2.2u 0)
+
+.ic v(xcore.vco_p)={vdd+0.5m} v(xcore.vco_n)={vdd-0.5m} v(lo_p)=0.5m v(lo_n)=-0.5m
 
 .control
 set num_threads=1
@@ -42,7 +53,7 @@ let supply = v(vdd)
 set supply_v = $&supply
 set failed = 0
 destroy all
-save outp outn
+save xcore.vco_p xcore.vco_n
 
 * Results are kept in string variables, because a vector lives only in the plot of its own run.
 foreach code 0 7 8 15
@@ -67,7 +78,7 @@ foreach code 0 7 8 15
 
     * FREQUENCY OVER 25 CYCLES AFTER THE AMPLITUDE SETTLES
     tran 2p 14n
-    let vd = v(outp) - v(outn)
+    let vd = v(xcore.vco_p) - v(xcore.vco_n)
     let t_first = 0
     let t_last = 0
     let v_high = 0

@@ -1,5 +1,6 @@
 * ocalock VCO phase noise, Leeson estimate from .noise figures
 .include ../spice/vco.spice
+.include ../spice/lo_core.spice
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
@@ -20,28 +21,38 @@ rb3 b3_drive b3 300
 vctl vctl_drive 0 {vdd/2}
 rctl vctl_drive vctl 1k
 
-* BIAS AND VCO
+* BIAS, VCO, BUFFER AND DIVIDER
 xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
-xvco vdd 0 outp outn vctl ib_vco en enb b0 b1 b2 b3 vco
+xcore vdd 0 vctl lo_p lo_n ib_vco ib_buf ib_ilfd en enb b0 b1 b2 b3 lo_core
 
-* BUFFER INPUT LOAD
-xload1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
-xload2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
+* BUFFER, DIVIDER AND LO LOAD
+* The VCO drives the real buffer, which drives the divider's injection gate.
+clo_p lo_p 0 50f
+clo_n lo_n 0 50f
+xdiv1 vdd 0 lo_p lo_n div1p div1n ib_cml1 en enb cml_div2
+cnext_p div1p 0 20f
+cnext_n div1n 0 20f
+
+* TANK NOISE
+* Seeded white current across each tank, sigma = sqrt(S/(2 Ts)) with Ts = 10 ps.
+* VCO: S = 2.55e-22 A^2/Hz (.noise, code 0, vctl 0.2 V, tt). ILFD: S = 9.7e-23 A^2/Hz (.noise, code 0, tt).
+inoise_vco xcore.vco_p xcore.vco_n dc 0 trrandom(2 10p 0 3.6u 0)
+inoise_ilfd lo_p lo_n dc 0 trrandom(2 10p 0 2.2u 0)
 
 * NOISE INPUT ACROSS THE TANK
-itank outp outn dc 0 ac 1
+itank xcore.vco_p xcore.vco_n dc 0 ac 1
 
-.ic v(outp)={vdd+0.5m} v(outn)={vdd-0.5m}
+.ic v(xcore.vco_p)={vdd+0.5m} v(xcore.vco_n)={vdd-0.5m} v(lo_p)=0.5m v(lo_n)=-0.5m
 
 .control
 set num_threads=1
-save outp outn
+save xcore.vco_p xcore.vco_n
 let f_osc = -1
 let amplitude = -1
 
 * AMPLITUDE AND FREQUENCY
 tran 2p 16n
-let vd = v(outp) - v(outn)
+let vd = v(xcore.vco_p) - v(xcore.vco_n)
 meas tran t_first when vd=0 rise=1 from=10n
 meas tran t_last when vd=0 rise=21 from=10n
 let f_osc = 20 / (t_last - t_first)
@@ -56,7 +67,7 @@ end
 * TANK NOISE CURRENT AT THE OSCILLATION FREQUENCY
 * The save list of the transient would leave the noise plot empty.
 delete all
-noise v(outp,outn) itank lin 1 $&f_osc $&f_osc
+noise v(xcore.vco_p,xcore.vco_n) itank lin 1 $&f_osc $&f_osc
 setplot noise1
 let s_tank = inoise_spectrum * inoise_spectrum
 
