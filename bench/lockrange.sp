@@ -15,19 +15,21 @@ venb enb_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 renb enb_drive enb 300
 
 * BAND CODE AND FINE TUNE
-* One run steps through six cases of 28 ns (the first 46 ns, for start-up, and the last 30 ns):
-* code 0 low, code 0 high, code 8 high, code 8 low, code 15 low, code 15 high.
+* One run steps through six cases: code 0 low, code 0 high, code 8 high, code 8 low,
+* code 15 low, code 15 high. A fine-tune step gets 28 ns. Start-up and each band step get
+* 50 ns or more, because the off bank plates settle through their 40 kOhm bias resistors
+* (about 12 ns for the top bit) and the lock phase follows them.
 .param tune_low=0.2 tune_high={vdd-0.2}
-vb0 b0_drive 0 pwl(0 0 130n 0 130.1n {vdd})
+vb0 b0_drive 0 pwl(0 0 162n 0 162.1n {vdd})
 rb0 b0_drive b0 300
-vb1 b1_drive 0 pwl(0 0 130n 0 130.1n {vdd})
+vb1 b1_drive 0 pwl(0 0 162n 0 162.1n {vdd})
 rb1 b1_drive b1 300
-vb2 b2_drive 0 pwl(0 0 130n 0 130.1n {vdd})
+vb2 b2_drive 0 pwl(0 0 162n 0 162.1n {vdd})
 rb2 b2_drive b2 300
-vb3 b3_drive 0 pwl(0 0 74n 0 74.1n {vdd})
+vb3 b3_drive 0 pwl(0 0 84n 0 84.1n {vdd})
 rb3 b3_drive b3 300
-vctl vctl_drive 0 pwl(0 {tune_low} 46n {tune_low} 46.1n {tune_high} 102n {tune_high} 102.1n {tune_low}
-+ 158n {tune_low} 158.1n {tune_high})
+vctl vctl_drive 0 pwl(0 {tune_low} 56n {tune_low} 56.1n {tune_high} 134n {tune_high} 134.1n {tune_low}
++ 212n {tune_low} 212.1n {tune_high})
 rctl vctl_drive vctl 1k
 
 * BIAS
@@ -54,7 +56,7 @@ inoise_ilfd lo_p lo_n dc 0 trrandom(2 10p 0 2.2u 0)
 .control
 set num_threads=1
 save xcore.vco_p xcore.vco_n lo_p lo_n
-tran 5p 188n 0 5p
+tran 5p 240n 0 5p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
 
@@ -64,12 +66,12 @@ let lo = v(lo_p) - v(lo_n)
 let worst_ppm = 0
 let failed = 0
 let start = vector(6)
-let start[0] = 36.5n
-let start[1] = 64.5n
-let start[2] = 92.5n
-let start[3] = 120.5n
-let start[4] = 148.5n
-let start[5] = 178.5n
+let start[0] = 46.5n
+let start[1] = 74.5n
+let start[2] = 124.5n
+let start[3] = 152.5n
+let start[4] = 202.5n
+let start[5] = 230.5n
 let index = 0
 foreach name c0_low c0_high c8_high c8_low c15_low c15_high
   let t_from = start[index]

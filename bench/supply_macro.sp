@@ -11,10 +11,6 @@
 .param vtune_level={vdd/2}
 .include macro_inputs.spice
 
-* TANK NOISE
-inoise_vco xdut.xcore.vco_p xdut.xcore.vco_n dc 0 trrandom(2 2p 0 2u 0)
-inoise_ilfd lo_p lo_n dc 0 trrandom(2 2p 0 1.5u 0)
-
 .control
 set num_threads=1
 save i(vsupply)
