@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic wake test test-scripts signoff clean
+.PHONY: all netlists logic wake plots test test-scripts signoff clean
 
 all: netlists logic
 
@@ -45,6 +45,15 @@ $(BUILD)/logic/ocalock_ctrl.spice: scripts/cdl2spice.py $(BUILD)/logic/ocalock_c
 # MAIN JOB
 wake: all
 	signoff sim signoff/ocalock.toml wake --corner tt --at band=8
+
+# The wake plot is drawn from the record that make wake leaves behind.
+WAKE_RECORD := $(BUILD)/signoff/ocalock.sim.wake/spec/wake/tt_band_8.0/wake.txt
+
+plots: doc/wake_tt_band8.png
+
+doc/wake_tt_band8.png: scripts/plot_wake.py scripts/lockmeas.py
+	test -f $(WAKE_RECORD) || $(MAKE) wake
+	$(PYTHON) scripts/plot_wake.py $(WAKE_RECORD) $@ --title "wake, tt, band 8:"
 
 # CHECKS
 test-scripts:

@@ -10,6 +10,7 @@
 .param band=8
 .param vtune_level={vdd/2}
 .include macro_inputs.spice
+.include macro_noise.spice
 
 .control
 set num_threads=1

@@ -9,11 +9,12 @@
 .param t_en=2n
 .param vtune_level={vdd/2}
 .include macro_inputs.spice
+.include macro_noise.spice
 
 .control
 set num_threads=1
 save v(xdut.xcore.vco_p) v(xdut.xcore.vco_n) v(lo_p) v(lo_n) v(clk_count) v(enable)
-tran 2p 100n 0 2p
+tran 2p 80n 0 2p
 let vco = v(xdut.xcore.vco_p) - v(xdut.xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
 let clk = v(clk_count)
