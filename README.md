@@ -9,16 +9,17 @@ This is the first cut of the whole macro on transistors. It wakes and locks at a
 ```
  iref ──> [bias] ──> one current to each block (all off when enable is low)
 
-          vtune ──> [tune_hold] ──> vctl   (vdd/2 while the search counts)
-                                      │
- band ─┬─> [vco_core + vco_varactor + coil_1n] ──> [vco_buffer] ──> ILFD injection gate
-       │                                                               │
-       └─> [ilfd + coil_4n, centre tap at vss] <──────────────────────┘ ──> lo_p / lo_n
-                                      │
-                 [cml_div2] ─> [cml_div2] ─> [cml_div2] ─> [cml_to_cmos] ──> clk_count
-                                                                               │
- enable, rst_n, clk_ref, band_ovr_en, band_ovr, lo_mhz ──> [ocalock_ctrl] <────┘ ──> band, ready
-       └─ enable also reaches the analog enables combinationally, never through a register
+ vtune ──> [tune_hold] ──> vctl   (vdd/2 while the search counts)
+                            │
+ band ─┬──> [vco_core + vco_varactor + coil_1n] ──> [vco_buffer] ──┐
+       │                                                           │ injection gate
+       └──> [ilfd + coil_4n, centre tap at vss] <──────────────────┘
+                   │
+                   └──> lo_p, lo_n ──> [cml_div2] ──> [cml_div2] ──> [cml_div2] ──> [cml_to_cmos] ──> clk_count
+                                                                                                        │
+ enable, rst_n, clk_ref, band_ovr_en, band_ovr, lo_mhz ──> [ocalock_ctrl] <─────────────────────────────┘
+                                                                 └──> band, ready, analog enables, tune_hold select
+ enable reaches the analog enables combinationally, never through a register.
 ```
 
 ## Ports
@@ -42,7 +43,48 @@ Code 0 switches every bank unit on (lowest frequency) and code 15 switches them 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic netlists (no layout is drawn yet) in the clean-clone CI run of `make test` on 2026-12-20 (signoff 1.6c, SIGNOFF OPEN, 24 min 38 s wall time on 8 cores, 165 CPU minutes). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them).
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| lo_locked_typical (wake, band 8) | at most 100 ppm | 19.6 ppm | | met |
+| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 24.7 ppm | 55.0 ppm (slow, band 15) | met |
+| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 25.6 ns | 28.2 ns (slow, band 0) | met |
+| vco_startup | at most 25 ns | 11.8 ns | 13.3 ns (fast) | met |
+| coverage_low | at most 4.78 GHz | 4.492 GHz | 4.700 GHz (fast) | met |
+| coverage_high | at least 4.99 GHz | 5.198 GHz | 4.996 GHz (slow) | met, 0.1% margin |
+| coverage_overlap (codes 7 and 8) | at least 30% | 67.6% | 59.2% (slow) | met |
+| divider_lock | at most 100 ppm | 67.8 ppm | 21168 ppm (fast, unlocked) | open |
+| divider_lock_mismatch (5 samples) | at most 100 ppm | 54 to 81 ppm | 22084 ppm (fast, unlocked) | open |
+| supply_current (tt only) | at most 24 mA | 12.3 mA | | met |
+| powerdown_current (fast only) | at most 5 uA | | 4.68 uA | met, 6% margin |
+| phase_noise (stretch, tt only) | at most -110 dBc/Hz | -120.4 dBc/Hz | | met, Leeson estimate from .noise figures |
+| model_coverage_low, model_coverage_high, model_overlap, model_agreement | | | | open, model not built |
+| search_time, search_margin | | | | open, counter, search and model not built |
+| logic_bench, logic_reset | | | | open, logic bench not built |
+| flow_setup, flow_hold, flow_drc, flow_antenna | | | | open, flow not built |
+
+The wake bench records the whole macro, with the logic in Icarus, from enable to 78 ns later. lock_ns is the time from enable after which the LO phase, taken against half the VCO phase at every LO edge, stays within 0.02 LO cycles of its final value until the record ends. divide_error_ppm is the worse of the LO's error against f_VCO/2 and clk_count's error against f_VCO/16, both over the settled part of the record.
+
+![Wake at band 8, typical corner](doc/wake_tt_band8.png)
+
+The plot is drawn by `make plots` (scripts/plot_wake.py) from the record of `make wake` on 2026-12-20.
+
+The divider is the open design item. Its lock range is about +/-2.5% against the +/-3.8% planned, so at the fast corner it loses lock at the high fine-tune ends of codes 0 and 8 and at code 15, and at the slow corner the lockrange cases still read 113 to 286 ppm. The supply current is 12.31 mA for the analog macro plus 0.002 mA for the logic that exists (the counter and search are not built yet).
+
+## CPU time at typical
+
+Single-thread CPU time of one run of each bench, from `signoff sim signoff/ocalock.toml BENCH --corner tt` on this machine on 2026-12-20.
+
+| Bench | CPU time | Note |
+|---|---|---|
+| wake | 6 min 51 s | band 8 |
+| startup | 26 s | |
+| coverage | 1 min 40 s | 8 transients |
+| lockrange | 3 min 30 s | mean of the nominal run and 5 mismatch samples (20 min 53 s in all) |
+| supply | 5 min 18 s | both parts of the command bench |
+| powerdown | 2 min 42 s | fast corner, the only corner of its row |
+| noise | 17 s | |
 
 ## Sign-off
 
