@@ -11,6 +11,7 @@ Each entry is a failure met while the first cut was built at the typical corner,
 - Fine tune bunched at the top of vctl. With an L = 0.5 varactor, f at vdd/2 sat at 14% of the span, because that device's C-V step lies near vctl = vdd. L = 0.18 spreads the curve, and f at vdd/2 now sits at 43% of the span at typical.
 - The range moved too far at the cap corners. With the fixed capacitance all MIM, the range moved about 5.5%, and f_max at slow came out near 4.96 GHz. Part of it was replaced by NMOS capacitors and the pair widened from 40 to 60 um, which brought slow f_max to 5.017 GHz.
 - Power-down leakage of the bank drivers. Minimum-length pfets in the bank-bit inverters leaked 97 nA each at the fast corner and 85 C. L = 1 pfets and L = 0.5 nfets bring the whole VCO to 0.52 nA.
+- The fine tune is still off centre. At typical, f at vctl = vdd/2 sits at 43% of the span (about 33% at slow) against the 45 to 55% planned. This stays open, because it bears on the search margin once the model exists.
 - The coverage loop ran every case at code 0. Vectors do not survive into the next run's plot, so the `alter` lines read undefined values. The loop now keeps its values in string variables.
 - The .noise result was empty, because the transient's `save` list carried over. `delete all` before the noise analysis fixes it.
 
