@@ -4,11 +4,7 @@
 
 .param t_en=2n
 
-* SUPPLY AND REFERENCE
-vsup vdd 0 {vdd}
-iiref vdd iref 100u
-riref vdd iref 1meg
-ciref iref 0 100f
+.include core_fixture.spice
 
 * ENABLE
 ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -23,26 +19,6 @@ rb2 b2 0 300
 rb3 b3 0 300
 vctl vctl_drive 0 0.2
 rctl vctl_drive vctl 1k
-
-* BIAS, VCO, BUFFER AND DIVIDER
-xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
-xcore vdd 0 vctl lo_p lo_n ib_vco ib_buf ib_ilfd en enb b0 b1 b2 b3 lo_core
-
-* BUFFER, DIVIDER AND LO LOAD
-* The VCO drives the real buffer, which drives the divider's injection gate.
-clo_p lo_p 0 50f
-clo_n lo_n 0 50f
-xdiv1 vdd 0 lo_p lo_n div1p div1n ib_cml1 en enb cml_div2
-cnext_p div1p 0 20f
-cnext_n div1n 0 20f
-
-* TANK NOISE
-* Seeded white current across each tank, sigma = sqrt(S/(2 Ts)) with Ts = 10 ps.
-* VCO: S = 2.55e-22 A^2/Hz (.noise, code 0, vctl 0.2 V, tt). ILFD: S = 9.7e-23 A^2/Hz (.noise, code 0, tt).
-inoise_vco xcore.vco_p xcore.vco_n dc 0 trrandom(2 10p 0 3.6u 0)
-inoise_ilfd lo_p lo_n dc 0 trrandom(2 10p 0 2.2u 0)
-
-.ic v(xcore.vco_p)={vdd+0.5m} v(xcore.vco_n)={vdd-0.5m} v(lo_p)=0.5m v(lo_n)=-0.5m
 
 .control
 set num_threads=1

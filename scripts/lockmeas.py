@@ -108,8 +108,10 @@ def measure(time, columns):
     lo_error = ratio_error_ppm(vco_cycles, window, 2.0)
     figures["f_lo_ghz"] = (len(window) - 1) / (window[-1] - window[0]) * 1e-9
     locked = len(lo_edges) - first_locked >= MIN_LOCKED_EDGES
+    track = {"lo_edges": lo_edges, "phase": relative - final, "t_enable": t_enable, "t_lock": None}
     if locked:
         t_lock = lo_edges[first_locked]
+        track["t_lock"] = t_lock
         figures["lock_ns"] = (t_lock - t_enable) * 1e9
         # The ratio is taken over the later half of the locked record, because
         # the phase may still move by the lock band just after the lock edge.
@@ -124,7 +126,7 @@ def measure(time, columns):
     figures["lo_error_ppm"] = lo_error
     figures["clk_error_ppm"] = clk_error
     figures["divide_error_ppm"] = max(lo_error, clk_error)
-    return figures, locked
+    return figures, locked, track
 
 
 def main(argv=None):
@@ -133,7 +135,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         time, columns = read_columns(args.data)
-        figures, locked = measure(time, columns)
+        figures, locked, _ = measure(time, columns)
     except MeasureError as error:
         print(f"lockmeas: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,6 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 import lockmeas  # noqa: E402
 
@@ -19,17 +18,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         time, columns = lockmeas.read_columns(args.data)
-        figures, locked = lockmeas.measure(time, columns)
-        vco_edges, _ = lockmeas.differential_edges(time, columns["vco"])
-        lo_edges, _ = lockmeas.differential_edges(time, columns["lo"])
+        figures, _, track = lockmeas.measure(time, columns)
     except lockmeas.MeasureError as error:
         print(f"plot_wake: {error}", file=sys.stderr)
         return 1
-
-    cycles = (vco_edges, np.arange(len(vco_edges), dtype=float))
-    lo_edges = lo_edges[(lo_edges > vco_edges[0]) & (lo_edges < vco_edges[-1])]
-    relative = 0.5 * np.interp(lo_edges, *cycles) - np.arange(len(lo_edges))
-    relative -= np.median(relative[-lockmeas.FINAL_EDGES:])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(time * 1e9, columns["vco"], lw=0.3, label="VCO tank (differential)")
@@ -37,11 +29,10 @@ def main(argv=None):
     top.plot(time * 1e9, columns["enable"], lw=1.0, label="enable")
     top.set_ylabel("V")
     top.legend(loc="lower right", fontsize=8)
-    bottom.plot(lo_edges * 1e9, relative, ".", ms=2)
+    bottom.plot(track["lo_edges"] * 1e9, track["phase"], ".", ms=2)
     bottom.axhspan(-lockmeas.LOCK_TOLERANCE_CYCLES, lockmeas.LOCK_TOLERANCE_CYCLES, color="0.85")
-    if locked:
-        t_lock = figures["lock_ns"] + (time[np.argmax(columns["enable"] > 0.5 * np.max(columns["enable"]))] * 1e9)
-        bottom.axvline(t_lock, color="k", lw=0.8)
+    if track["t_lock"] is not None:
+        bottom.axvline(track["t_lock"] * 1e9, color="k", lw=0.8)
     bottom.set_ylim(-0.3, 0.3)
     bottom.set_ylabel("LO phase - VCO phase / 2\n(LO cycles, final value removed)")
     bottom.set_xlabel("time (ns)")
