@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic wake plots test test-scripts signoff clean
+.PHONY: all netlists logic layout layout-plot wake plots crossings lockedges test test-scripts signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # LEAF CELL NETLISTS
 netlists: $(NETLISTS)
@@ -42,6 +42,29 @@ $(BUILD)/logic/ocalock_ctrl.cdl: scripts/cdl.tcl $(BUILD)/logic/ocalock_ctrl.v
 $(BUILD)/logic/ocalock_ctrl.spice: scripts/cdl2spice.py $(BUILD)/logic/ocalock_ctrl.cdl
 	$(PYTHON) scripts/cdl2spice.py $(BUILD)/logic/ocalock_ctrl.cdl $@
 
+# LAYOUT
+# Magic goes on after a script error, so the rule checks for the GDS it should have written.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/vco_core.gds $(BUILD)/pex/vco_core.spice
+
+$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	VCO_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/vco_core.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/vco_core.log"; exit 1; }
+
+# Magic writes each finger as its own device; merged, a transient runs about twice as fast.
+$(BUILD)/pex/vco_core.spice: $(BUILD)/layout/vco_core.gds $(BUILD)/xschem/vco_core.spice scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	signoff extract signoff/vco_core.toml vco_core -D pex= --to $(BUILD)/extracted
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/vco_core.spice $@
+
+layout-plot: doc/vco_core_layout.png
+
+doc/vco_core_layout.png: scripts/render_layout.py $(BUILD)/layout/vco_core.gds
+	$(PYTHON) scripts/render_layout.py $(BUILD)/layout/vco_core.gds $@
+
 # MAIN JOB
 wake: all
 	signoff sim signoff/ocalock.toml wake --corner tt --at band=8
@@ -49,22 +72,42 @@ wake: all
 # The wake plot is drawn from the record that make wake leaves behind.
 WAKE_RECORD := $(BUILD)/signoff/ocalock.sim.wake/spec/wake/tt_band_8.0/wake.txt
 
-plots: doc/wake_tt_band8.png
+plots: doc/wake_tt_band8.png doc/lockrange_slow.png
 
 doc/wake_tt_band8.png: scripts/plot_wake.py scripts/lockmeas.py
 	test -f $(WAKE_RECORD) || $(MAKE) wake
 	$(PYTHON) scripts/plot_wake.py $(WAKE_RECORD) $@ --title "wake, tt, band 8:"
 
+# The slow lockrange plot is drawn from the record of one nominal run at the slow corner.
+LOCKRANGE_RECORD := $(BUILD)/signoff/ocalock.sim.lockrange/spec/lockrange/slow/lockrange.txt
+
+doc/lockrange_slow.png: scripts/plot_lockrange.py scripts/lockmeas.py
+	test -f $(LOCKRANGE_RECORD) || signoff sim signoff/ocalock.toml lockrange --corner slow --samples 0
+	$(PYTHON) scripts/plot_lockrange.py $(LOCKRANGE_RECORD) $@
+
+# CROSSED CORNERS
+# Outside CI: each block's shortest bench once at the crossings of bench/crossings.toml.
+crossings: all
+	scripts/crossings.sh
+
+# LOCK EDGES
+# Outside CI: how far past each fine-tune end the divider still holds, codes 0, 8 and 15 at each corner.
+lockedges: all
+	$(PYTHON) scripts/lockedges.py -j 4
+
 # CHECKS
 test-scripts:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ is signed off whole.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/ocalock.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 test: all
 	@status=0; \
-	signoff run signoff/ocalock.toml || status=$$?; \
+	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	$(PYTHON) -m pytest -q tests || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status

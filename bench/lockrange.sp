@@ -12,25 +12,31 @@ renb enb_drive enb 300
 
 * BAND CODE AND FINE TUNE
 * One run steps through six cases: code 0 low, code 0 high, code 8 high, code 8 low,
-* code 15 low, code 15 high. A fine-tune step gets 28 ns. Start-up and each band step get
-* 50 ns or more, because the off bank plates settle through their 40 kOhm bias resistors
-* (about 12 ns for the top bit) and the lock phase follows them.
+* code 15 low, code 15 high. A fine-tune step gets 24 ns and a band step 36 ns. Start-up
+* gets 95 ns, because at the slow corner the divider starts about 30 ns after enable at
+* code 0, and the VCO and the on bank plates then settle with time constants near 15 ns.
 .param tune_low=0.2 tune_high={vdd-0.2}
-vb0 b0_drive 0 pwl(0 0 162n 0 162.1n {vdd})
+vb0 b0_drive 0 pwl(0 0 180n 0 180.1n {vdd})
 rb0 b0_drive b0 300
-vb1 b1_drive 0 pwl(0 0 162n 0 162.1n {vdd})
+vb1 b1_drive 0 pwl(0 0 180n 0 180.1n {vdd})
 rb1 b1_drive b1 300
-vb2 b2_drive 0 pwl(0 0 162n 0 162.1n {vdd})
+vb2 b2_drive 0 pwl(0 0 180n 0 180.1n {vdd})
 rb2 b2_drive b2 300
-vb3 b3_drive 0 pwl(0 0 84n 0 84.1n {vdd})
+vb3 b3_drive 0 pwl(0 0 120n 0 120.1n {vdd})
 rb3 b3_drive b3 300
-vctl vctl_drive 0 pwl(0 {tune_low} 56n {tune_low} 56.1n {tune_high} 134n {tune_high} 134.1n {tune_low}
-+ 212n {tune_low} 212.1n {tune_high})
+vctl vctl_drive 0 pwl(0 {tune_low} 96n {tune_low} 96.1n {tune_high} 156n {tune_high} 156.1n {tune_low}
++ 216n {tune_low} 216.1n {tune_high})
 rctl vctl_drive vctl 1k
 
 .control
 set num_threads=1
-save xcore.vco_p xcore.vco_n lo_p lo_n
+set core = xcore
+set tune = vctl
+save xcore.vco_p xcore.vco_n lo_p lo_n vctl vdd
+save xcore.xvco.xvco_core.tail xcore.xvco.xvco_core.na0 xcore.xvco.xvco_core.nb0 xcore.xvco.xvco_core.g0
+save xcore.xilfd.tail xcore.xilfd.cg_p xcore.xilfd.cg_n
+save xcore.xilfd.na0 xcore.xilfd.nb0 xcore.xilfd.g0 xcore.xilfd.na1 xcore.xilfd.nb1 xcore.xilfd.g1
+save xcore.xilfd.na2 xcore.xilfd.nb2 xcore.xilfd.g2 xcore.xilfd.na3 xcore.xilfd.nb3 xcore.xilfd.g3
 tran 5p 240n 0 5p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
@@ -41,11 +47,11 @@ let lo = v(lo_p) - v(lo_n)
 let worst_ppm = 0
 let failed = 0
 let start = vector(6)
-let start[0] = 46.5n
-let start[1] = 74.5n
-let start[2] = 124.5n
-let start[3] = 152.5n
-let start[4] = 202.5n
+let start[0] = 86.5n
+let start[1] = 110.5n
+let start[2] = 146.5n
+let start[3] = 170.5n
+let start[4] = 206.5n
 let start[5] = 230.5n
 let index = 0
 foreach name c0_low c0_high c8_high c8_low c15_low c15_high
@@ -80,10 +86,19 @@ foreach name c0_low c0_high c8_high c8_low c15_low c15_high
   let index = index + 1
 end
 
+* RECORD FOR THE PHASE TRACKS
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata lockrange.txt vco lo
+
 * FIGURE
 if failed > 0
   let worst_ppm = 1e6
 end
 echo "divide_error_ppm = $&worst_ppm"
+
+* PEAK DEVICE VOLTAGES
+source $ROOT/bench/tank_peaks.ctl
 .endc
 .end

@@ -43,8 +43,9 @@ meas tran t_settle when vd=$&threshold rise=1 from=$&t_enable
 if amplitude > 0.1
   let start_ns = (t_settle - t_enable) / 1n
 else
-  echo "startup: no oscillation"
-  let start_ns = -1
+  * A tank that has not started by the end of the record took at least the whole record.
+  echo "startup: no oscillation by the end of the record"
+  let start_ns = (30n - t_enable) / 1n
 end
 echo "amplitude_v = $&amplitude"
 echo "start_ns = $&start_ns"

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. The table keeps each failing case they showed, how
 we handle it now, and the run that covers it. A second pass over the plan added
-R9 and R10.
+R9 and R10. R11 to R22 come from the review of the first cut on transistors and
+of the plan revised after it.
 
 .. list-table::
    :header-rows: 1
@@ -83,10 +84,11 @@ R9 and R10.
        judge the schematic VCO. The divider could then lose lock at a fine-tune
        end while every row passes.
      - high
-     - When vco_core is drawn, its extracted netlist is to go into lockrange
-       and into the model's 48 points as well, and the model is refitted.
-     - not built yet: the drawn core and the model are listed in
-       signoff/pending under this case.
+     - vco_core is drawn, and its extracted netlist replaces the schematic in
+       every macro bench, lockrange included. The model's 48 points are to
+       use it too.
+     - coverage, startup, wake, lockrange, supply, powerdown and noise on the
+       extracted core; the model is not built yet (signoff/pending).
    * - R10
      - A lock time taken from LO periods compared with two VCO periods needs a
        loose tolerance, so a divider free-running near f_VCO/2 reads as locked
@@ -99,3 +101,104 @@ R9 and R10.
        count.
      - wake bench through scripts/lockmeas.py, whose tests include a divider
        that runs free 0.4% off and never locks.
+   * - R11
+     - The divider could not follow the fine tune at the fast corner: it
+       lost lock at the high fine-tune ends of codes 0, 8 and 15 (up to
+       21168 ppm), because the free-running ILFD did not follow vctl and its
+       lock range there was only about -1.5% to +0.9%.
+     - high
+     - An AC-coupled copy of the VCO varactor in the ILFD tank (gate through
+       a 31 um MIM, held at VDD through 0.6 MOhm, well at vctl) makes the
+       free-running ILFD follow vctl; the ILFD's bank unit, fixed MIM and
+       thick-oxide MOS capacitors are sized so that its mid-tune offset
+       from f_VCO/2 is within 0.1% at codes 0, 8 and 15 at every corner on
+       the extracted VCO. The buffer and injection device were kept.
+     - lockrange at tt, slow and fast with 5 mismatch samples each;
+       ``make lockedges`` (recorded in the README).
+   * - R12
+     - Coverage had no room for layout: f_max at the slow corner was
+       4.996 GHz before any extraction.
+     - high
+     - The schematic carried 60 fF differential of estimated wiring while the
+       frequency plan was set. The first drawn core still lost 4% of
+       f_max at slow, because each bit's plate nets crossed the array, so
+       every bank unit now has its own plates, switch and plate resistors,
+       and the fixed MIM was cut further. On the extracted core f_max(slow)
+       is 5.10 GHz and f_min(fast) 4.68 GHz.
+     - coverage at every corner on the extracted core.
+   * - R13
+     - Power-down had no room for the counter and search: 4.68 uA of 5 uA,
+       1.8 uA of it in the ILFD.
+     - high
+     - The ILFD's tail devices went from L = 0.15 to L = 0.18, which cuts
+       their leakage at fast and 85 C from 23.5 to 0.1 nA/um; the ILFD now
+       leaks about 0.01 uA.
+     - powerdown at the fast corner; the table by block in the README.
+   * - R14
+     - Gate oxides over the supply maximum: the ILFD's MOS capacitors saw 2.4
+       to 2.6 V and the VCO's NMOS capacitors up to 2.34 V at the fast corner.
+     - medium
+     - The fixed MOS capacitors of both tanks are thick-oxide devices, and
+       the VCO's off bank plates rest at VDD - Vt instead of VDD. The pair,
+       the varactor and its copy keep thin oxide where the tank forces the
+       peak, stated as exceptions in the README.
+     - lockrange and wake at the fast corner print the peaks.
+   * - R15
+     - The fine tune was off centre: f at VDD/2 sat at 43% of the span at
+       typical and 33% at slow, which cut the search margin at slow to
+       about 8% of the span.
+     - high
+     - See R20.
+     - coverage prints the held level's place in the span at codes 7 and 8.
+   * - R16
+     - The slow-corner lockrange read 103 to 113 ppm at code 0 while the
+       phase could still be settling.
+     - medium
+     - The lockrange cases were re-timed (95 ns of start-up, 24 ns a
+       fine-tune step, 36 ns a band step), and the slow phase tracks show
+       each case settled in its window.
+     - lockrange at the slow corner; the phase tracks in doc/.
+   * - R17
+     - The leaf schematics were grids of devices with net labels and no
+       wires, and the sizing notes did not show on the sheet.
+     - low
+     - vco_core and ilfd are drawn as the circuit reads, with wires and the
+       sizing notes beside the devices.
+     - reading the schematics.
+   * - R18
+     - In power-down the bias pulled the iref pin to vss, so the bench's
+       reference source sank 1.98 uA into the macro.
+     - high
+     - A series switch disconnects the iref pin from the diode in
+       power-down, and the pin rests high.
+     - powerdown at the fast corner.
+   * - R19
+     - An AC-coupled fine-tune copy with a time constant near 22 ns creeps by
+       about 150 ppm after each vctl step.
+     - high
+     - The copy's gate resistor (0.6 MOhm) and coupling MIM give tau of 1.1 us
+       at fast and 1.6 us at slow.
+     - lockrange at every corner and with mismatch; wake.
+   * - R20
+     - A divider ratio cannot hold the fine-tune centre within 45 to 55% at
+       every corner.
+     - high
+     - The held level comes from a replica in tune_hold that mixes about 0.39
+       of VDD with 0.30 of the Vsg of a varactor-like pfet diode, because the
+       varactor's step sits near the same 0.93 to 0.97 V at every corner.
+     - coverage prints held_pos7_pct and held_pos8_pct at every corner.
+   * - R21
+     - A 1.95 V peak budget failed by construction at 1.98 V, and the wake
+       bench at VDD/2 never showed the worst peaks at vctl = 0.2 V.
+     - medium
+     - The peaks are read over both fine-tune ends in lockrange at the fast
+       corner as well as in wake, from node voltages in a control file
+       that both benches source.
+     - lockrange (both fine-tune ends) and wake at the fast corner print the
+       peaks.
+   * - R22
+     - The CI budget was taken from bench times measured beside other jobs.
+     - medium
+     - Each bench is timed alone, and the whole CI is held to 150 CPU
+       minutes.
+     - the CPU table and the CI wall time in the README.

@@ -1,6 +1,6 @@
 .subckt vco vdd vss outp outn vctl ib en enb b0 b1 b2 b3
 
-xcore vdd vss outp outn ib en enb b0 b1 b2 b3 vco_core
+xvco_core vdd vss outp outn ib en enb b0 b1 b2 b3 vco_core
 xvar outp outn vctl vco_varactor
 xcoil outp outn vdd coil_1n
 

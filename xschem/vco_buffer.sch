@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 620 180 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {W=160: 1:20 of the diode, 3.3 mA at a 0.36 V tail} 620 195 0 0 0.15 0.15 {}
 T {INPUT BIAS} 0 450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=2: divider switch, opens when disabled"}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4 W=2 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=2 L=0.18: divider switch, opens when disabled; L=0.15 leaks 50 nA at fast"}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l15 sig_type=std_logic lab=bias_top}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {W=2: divider switch, opens when disabled} 20 645 0 0 0.15 0.15 {}
+T {W=2 L=0.18: divider switch, opens when disabled; L=0.15 leaks 50 nA at fast} 20 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=R1 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1 comment="30k: divider top, vb near 1.2 V"}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l17 sig_type=std_logic lab=bias_top}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l18 sig_type=std_logic lab=vb}
@@ -98,7 +98,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=C4 model=cap_mim_m3_1 W=12 
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l49 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l50 sig_type=std_logic lab=dummy_gate}
 T {290 fF: six times the injection gate} 320 1845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M7 W=45 L=0.15 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="copy of the ILFD injection device"}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M7 W=45 L=0.18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="copy of the ILFD injection device"}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l52 sig_type=std_logic lab=dummy_gate}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=l53 sig_type=std_logic lab=vdd}

@@ -1,0 +1,771 @@
+# SIZES
+# Keep these equal to xschem/vco_core.sch.
+set pair_w      60      ;# M1, M2 each
+set pair_nf     12
+set pair_l      0.15
+set diode_w     5       ;# M3
+set diode_l     0.5
+set tail_w      100     ;# M4
+set tail_nf     20
+set tail_l      0.5
+set pulldown_w  1       ;# M5
+set pulldown_l  0.15
+set fixed_mim   9.75    ;# C1A, C1B side each, 0 when the tank has no fixed MIM
+set moscap_w    240     ;# M6, M7 each (nfet_g5v0d10v5), 0 when there are none
+set moscap_nf   24
+set moscap_l    0.5
+set unit_w      4.6     ;# bank unit MIM
+set unit_l      4.6 
+set switch_w    10      ;# one unit's switch
+set switch_nf   2
+set switch_l    0.15
+set plate_res_l 36      ;# each plate resistor, res_high_po at 0.35 um
+set res_segments 3      ;# drawn as this many equal segments in series
+set driver_pw   1       ;# M11, M13
+set driver_pl   1
+set driver_nw   1       ;# M12, M14
+set driver_nl   0.5
+
+# Bit of each active unit, row by row. The pattern is point-symmetric about
+# the centre unit, so every bit has its centroid at the array centre.
+set bank_map {
+    {3 3 2 3 3}
+    {2 1 0 1 2}
+    {3 3 2 3 3}
+}
+
+set out_gds [expr {[info exists env(VCO_CORE_GDS)] ? $env(VCO_CORE_GDS) : "build/layout/vco_core.gds"}]
+
+# DRAWING HELPERS
+drc off
+snap internal
+
+# Coordinates go to Magic in internal units (5 nm), because a value in um can
+# be truncated by one unit, which leaves a minimum via with no cut.
+proc grid {value} {
+    return [expr {round($value / 0.005)}]
+}
+
+# Cell centres are kept on a 10 nm grid, so that stripes at half a pitch stay on grid.
+proc on_grid {value} {
+    return [expr {round($value / 0.01) * 0.01}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [grid [expr {min($x0, $x1)}]]
+    set xb [grid [expr {max($x0, $x1)}]]
+    set ya [grid [expr {min($y0, $y1)}]]
+    set yb [grid [expr {max($y0, $y1)}]]
+    box values $xa $ya $xb $yb
+    paint $layer
+}
+
+# Contacts are painted at Magic's minimum size for each cut.
+array set cut_size {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+array set cut_name {1 via1 2 via2 3 via3 4 via4}
+array set metal_name {1 m1 2 m2 3 m3 4 m4 5 m5}
+
+# Each via gets metal pads wide enough for the end-of-line enclosure rules.
+array set cut_pads {mcon {} via1 {m1 0.16 m2 0.16} via2 {m2 0.19 m3 0.19} via3 {m3 0.19 m4 0.19} via4 {}}
+
+proc cut {type x y} {
+    global cut_size cut_pads
+    foreach {layer half} $cut_pads($type) {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    set half [expr {$cut_size($type) / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias from metal low to metal high at one point, with pads on the metals between.
+proc stack {x y low high} {
+    global cut_name metal_name
+    for {set level $low} {$level < $high} {incr level} {
+        cut $cut_name($level) $x $y
+        if {$level > $low} {
+            set half [expr {$level == 2 ? 0.2 : 0.25}]
+            rect $metal_name($level) [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+}
+
+proc place {cell x y {orient ""}} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# DEVICE CELLS
+# Every device is drawn once by the kit's generator into its own cell, then placed.
+proc device {cell generator params} {
+    load $cell
+    set values [dict merge [sky130::${generator}_defaults] $params]
+    sky130::${generator}_draw $values
+    select top cell
+    set bbox [box values]
+    set result {}
+    foreach value $bbox {lappend result [expr {$value * 0.005}]}
+    return $result
+}
+
+# Source/drain pitch of the generator: interleaved gate contacts need more room.
+proc sd_pitch {l nf} {
+    if {$nf > 1 && $l < 0.26} {return [expr {$l + 0.33}]}
+    return [expr {$l + 0.29}]
+}
+
+proc stripe_x {l nf k} {
+    set pitch [sd_pitch $l $nf]
+    return [expr {($k - $nf / 2.0) * $pitch}]
+}
+
+proc interleaved {l nf} {
+    return [expr {$nf > 1 && $l < 0.26}]
+}
+
+# Gate contact pads of finger k on the top (side 1) or the bottom (side -1).
+proc has_pad {l nf k side} {
+    if {![interleaved $l $nf]} {return 1}
+    if {$side > 0} {return [expr {$k % 2 == 1}]}
+    return [expr {$k % 2 == 0}]
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set mim sky130_fd_pr__cap_mim_m3_1
+set poly_res sky130_fd_pr__res_high_po_0p35
+
+# Top-plate contacts cover the middle half of each MIM. Magic counts the m4 over
+# the bottom plate as wiring even inside capm, so full cover would add about
+# 0.08 fF/um2 of capacitance that the device does not have.
+set mim_cover 50
+
+set pair_fw [expr {double($pair_w) / $pair_nf}]
+set pair_half_nf [expr {$pair_nf / 2}]
+set switch_fw [expr {double($switch_w) / $switch_nf}]
+set tail_fw [expr {double($tail_w) / $tail_nf}]
+
+set pair_box [device vco_core_pair $nfet [list w $pair_fw l $pair_l nf $pair_half_nf guard 1 viagl 100 viagr 100]]
+set pair_dummy_box [device vco_core_pair_dummy $nfet [list w $pair_fw l $pair_l nf 2 guard 1 viagl 100 viagr 100]]
+set tail_box [device vco_core_tail $nfet [list w $tail_fw l $tail_l nf $tail_nf guard 1 viagl 100 viagr 100]]
+set diode_box [device vco_core_diode $nfet [list w $diode_w l $diode_l nf 1 guard 1 viagl 100 viagr 100]]
+set pulldown_box [device vco_core_pulldown $nfet [list w $pulldown_w l $pulldown_l nf 1 guard 1 viagl 100 viagr 100]]
+device vco_core_switch $nfet [list w $switch_fw l $switch_l nf $switch_nf guard 0]
+device vco_core_unit $mim [list w $unit_w l $unit_l ccov $mim_cover]
+set segment_l [expr {double($plate_res_l) / $res_segments}]
+set res_box [device vco_core_res $poly_res [list w 0.35 l $segment_l guard 0]]
+set drvp_box [device vco_core_drvp $pfet [list w $driver_pw l $driver_pl nf 1 guard 1 viagt 100]]
+set drvn_box [device vco_core_drvn $nfet [list w $driver_nw l $driver_nl nf 1 guard 1 viagb 100]]
+device vco_core_pullup $nfet [list w $driver_nw l $driver_nl nf 1 guard 0]
+if {$fixed_mim > 0} {
+    device vco_core_fixed $mim [list w $fixed_mim l $fixed_mim ccov $mim_cover]
+}
+if {$moscap_w > 0} {
+    set moscap_box [device vco_core_moscap sky130_fd_pr__nfet_g5v0d10v5 [list w [expr {double($moscap_w) / $moscap_nf}] l $moscap_l nf $moscap_nf guard 1 viagl 100 viagr 100]]
+    set moscap_ring_gap 0.525                      ;# wider tap spacing of the 5 V device
+}
+
+load vco_core_draw
+
+# BANK GEOMETRY
+# A unit is the outp MIM, its plate resistor, the switch, the other plate
+# resistor and the outn MIM side by side. Every unit has plates of its own, so
+# no plate net leaves its unit; the channel under each row carries only vss and
+# the gate and bias lines of the bits in that row.
+set rows [llength $bank_map]
+set columns [llength [lindex $bank_map 0]]
+set plate_half_w [expr {$unit_w / 2.0 + 0.93}]
+set plate_half_l [expr {$unit_l / 2.0 + 0.2}]
+set capm_shift 0.73                                ;# generator puts capm left of the cell origin
+set switch_pitch [sd_pitch $switch_l $switch_nf]
+set switch_half [expr {($switch_nf * $switch_pitch + 0.29) / 2.0}]
+set track_pitch 0.6
+set track_count 9                                  ;# nets: vss, g0..g3, r0..r3
+set res_pitch 1.2
+set res_half [lindex $res_box 3]                   ;# segment with its heads
+set res_cy [expr {1.2 + $res_half}]                ;# resistor implant clear of the tap strip
+set res_low [expr {$res_cy - $segment_l / 2.0 - 1.0}]
+set res_high [expr {$res_cy + $segment_l / 2.0 + 1.0}]
+set channel [expr {0.9 + 6 * $track_pitch + 0.5}]
+set band [expr {max(2 * $plate_half_l, $switch_fw + 0.92) + 1.2}]
+set unit_h [on_grid [expr {max($channel + $band, $res_cy + $res_half + 0.8)}]]
+set mid_y [on_grid [expr {($channel + $unit_h) / 2.0}]]
+set plate_right [expr {2 * $plate_half_w}]
+proc ra_x {index} {
+    global plate_right res_pitch
+    return [expr {$plate_right + 0.9 + $index * $res_pitch}]
+}
+set switch_x [expr {[ra_x [expr {$res_segments - 1}]] + 2.0}]
+proc rb_x {index} {
+    global switch_x switch_half res_pitch
+    return [expr {$switch_x + $switch_half + 1.3 + $index * $res_pitch}]
+}
+set gate_x0 [expr {$switch_x - $switch_half - 0.43}]
+set gate_x1 [expr {$gate_x0 + 0.26}]
+set na_y [expr {$mid_y + min(1.2, $switch_fw / 2.0 - 0.3)}]
+set nb_y [expr {$mid_y - min(1.2, $switch_fw / 2.0 - 0.3)}]
+set plate_n_left [expr {[rb_x [expr {$res_segments - 1}]] + 0.9}]
+set unit_n_x [expr {$plate_n_left + $plate_half_w}]
+set unit_wd [on_grid [expr {$plate_n_left + 2 * $plate_half_w + 1.3}]]
+set array_w [expr {($columns + 2) * $unit_wd}]
+set array_h [expr {($rows + 2) * $unit_h}]
+set pad_lo [expr {$switch_fw / 2.0 + 0.16}]
+set pad_hi [expr {$switch_fw / 2.0 + 0.39}]
+
+# Channel slots: vss, then the bias lines, then the gate lines of the row's bits.
+# The bias lines must land on the lower heads of the resistors.
+for {set row 0} {$row < $rows + 2} {incr row} {
+    set slot($row,0) 0
+    if {$row < 1 || $row > $rows} continue
+    set bits [lsort -integer -unique [lindex $bank_map [expr {$row - 1}]]]
+    if {[llength $bits] > 3} {error "row $row holds more than three bits"}
+    set position 0
+    foreach bit $bits {
+        set slot($row,[expr {5 + $bit}]) [expr {1 + $position}]
+        set slot($row,[expr {1 + $bit}]) [expr {4 + $position}]
+        incr position
+    }
+}
+proc track_y {row net} {
+    global unit_h track_pitch slot
+    return [expr {$row * $unit_h + 0.9 + $slot($row,$net) * $track_pitch}]
+}
+foreach index {1 2 3} {
+    set y [expr {0.9 + $index * $track_pitch}]
+    if {$y - 0.16 < $res_low - 1.05 || $y + 0.16 > $res_low + 1.05} {error "bias slot $index misses the resistor heads"}
+}
+
+# West bus: one m3 vertical a net, vss outermost
+set bus_pitch 1.0
+proc bus_x {index} {
+    global bus_pitch track_count
+    return [expr {-2.0 - ($track_count - 1 - $index) * $bus_pitch}]
+}
+
+# Plate resistor: segments in series, joined at alternate ends. The first
+# segment's upper head goes to the plate, the last one's lower head to the bias line.
+proc plate_resistor {xs y0 plate_y bias_y} {
+    global res_cy res_low res_high res_segments
+    foreach x $xs {place vco_core_res $x [expr {$y0 + $res_cy}]}
+    for {set k 0} {$k < $res_segments - 1} {incr k} {
+        set xa [lindex $xs $k]
+        set xb [lindex $xs [expr {$k + 1}]]
+        set y [expr {$y0 + ($k % 2 == 0 ? $res_low : $res_high)}]
+        rect m1 [expr {min($xa, $xb) - 0.125}] [expr {$y - 0.15}] [expr {max($xa, $xb) + 0.125}] [expr {$y + 0.15}]
+    }
+    set x [lindex $xs 0]
+    stack $x [expr {$y0 + $res_high}] 1 3
+    rect m3 [expr {$x - 0.2}] [expr {$plate_y - 0.2}] [expr {$x + 0.2}] [expr {$y0 + $res_high + 0.2}]
+    cut via1 [lindex $xs end] $bias_y
+}
+
+# BANK UNITS
+for {set row 0} {$row < $rows + 2} {incr row} {
+    for {set column 0} {$column < $columns + 2} {incr column} {
+        set x0 [expr {$column * $unit_wd}]
+        set y0 [expr {$row * $unit_h}]
+        set yc [expr {$y0 + $mid_y}]
+        set active [expr {$row >= 1 && $row <= $rows && $column >= 1 && $column <= $columns}]
+
+        place vco_core_unit [expr {$x0 + $plate_half_w}] $yc
+        place vco_core_unit [expr {$x0 + $unit_n_x}] $yc h
+        place vco_core_switch [expr {$x0 + $switch_x}] $yc
+
+        # bottom plates to the switch: odd stripes to the outp side, even to the outn side
+        set odd_last 0
+        set even_first 1e9
+        for {set k 0} {$k <= $switch_nf} {incr k} {
+            set sx [expr {$x0 + $switch_x + [stripe_x $switch_l $switch_nf $k]}]
+            if {$k % 2 == 1} {
+                stack $sx [expr {$y0 + $na_y}] 1 3
+                set odd_last [expr {max($odd_last, $sx)}]
+            } else {
+                stack $sx [expr {$y0 + $nb_y}] 1 3
+                set even_first [expr {min($even_first, $sx)}]
+            }
+        }
+        rect m2 [expr {$even_first - 0.2}] [expr {$y0 + $nb_y - 0.2}] [expr {$x0 + $switch_x + [stripe_x $switch_l $switch_nf $switch_nf] + 0.2}] [expr {$y0 + $nb_y + 0.2}]
+        rect m3 [expr {$x0 + $plate_right - 0.5}] [expr {$y0 + $na_y - 0.2}] [expr {$odd_last + 0.2}] [expr {$y0 + $na_y + 0.2}]
+        rect m3 [expr {$even_first - 0.2}] [expr {$y0 + $nb_y - 0.2}] [expr {$x0 + $plate_n_left + 0.5}] [expr {$y0 + $nb_y + 0.2}]
+
+        # gate contacts of the switch
+        set top_right $gate_x1
+        set bottom_right $gate_x1
+        for {set k 0} {$k < $switch_nf} {incr k} {
+            set gx [expr {$x0 + $switch_x + [stripe_x $switch_l $switch_nf $k] + $switch_pitch / 2.0}]
+            if {[has_pad $switch_l $switch_nf $k 1]} {set top_right [expr {max($top_right, $gx + 0.145)}]}
+            if {[has_pad $switch_l $switch_nf $k -1]} {set bottom_right [expr {max($bottom_right, $gx + 0.145)}]}
+        }
+        rect m1 [expr {$x0 + $gate_x0}] [expr {$yc + $pad_lo}] $top_right [expr {$yc + $pad_hi}]
+        rect m1 [expr {$x0 + $gate_x0}] [expr {$yc - $pad_hi}] $bottom_right [expr {$yc - $pad_lo}]
+
+        if {$active} {
+            set bit [lindex $bank_map [expr {$row - 1}] [expr {$column - 1}]]
+            set gate_net [expr {1 + $bit}]
+            set bias_net [expr {5 + $bit}]
+            set gate_track [track_y $row $gate_net]
+            set bias_track [track_y $row $bias_net]
+            set track_end($row,$gate_net) [expr {$x0 + $gate_x1 + 0.2}]
+            set track_end($row,$bias_net) [expr {$x0 + [rb_x [expr {$res_segments - 1}]] + 0.2}]
+            rect m1 [expr {$x0 + $gate_x0}] [expr {$gate_track - 0.2}] [expr {$x0 + $gate_x1}] [expr {$yc + $pad_hi}]
+            cut via1 [expr {$x0 + ($gate_x0 + $gate_x1) / 2.0}] $gate_track
+
+            # plate resistors: outp side from the MIM inwards, outn side from the MIM inwards
+            set xs_a {}
+            set xs_b {}
+            for {set k 0} {$k < $res_segments} {incr k} {
+                lappend xs_a [expr {$x0 + [ra_x $k]}]
+                lappend xs_b [expr {$x0 + [rb_x [expr {$res_segments - 1 - $k}]]}]
+            }
+            plate_resistor $xs_a $y0 [expr {$y0 + $na_y}] $bias_track
+            plate_resistor $xs_b $y0 [expr {$y0 + $nb_y}] $bias_track
+
+            # top plates up to the column straps
+            cut via4 [expr {$x0 + $plate_half_w - $capm_shift}] $yc
+            cut via4 [expr {$x0 + $unit_n_x + $capm_shift}] $yc
+        } else {
+            # Dummy unit: gate, stripes and both plates on vss, no resistors.
+            set vss_track [track_y $row 0]
+            set last_stripe [expr {$x0 + $switch_x + [stripe_x $switch_l $switch_nf $switch_nf]}]
+            rect m1 [expr {$x0 + $gate_x0}] [expr {$yc - $pad_hi}] [expr {$last_stripe + 0.115}] [expr {$yc + $pad_hi}]
+            rect m1 [expr {$x0 + $gate_x0}] [expr {$vss_track - 0.2}] [expr {$x0 + $gate_x1}] [expr {$yc}]
+            cut via1 [expr {$x0 + ($gate_x0 + $gate_x1) / 2.0}] $vss_track
+            set px [expr {$x0 + $plate_half_w}]
+            rect m4 [expr {$px - $capm_shift}] [expr {$yc - 0.5}] [expr {$px + $unit_w / 2.0 + 0.91}] [expr {$yc + 0.5}]
+            set nx [expr {$x0 + $unit_n_x}]
+            rect m4 [expr {$nx - $unit_w / 2.0 - 0.91}] [expr {$yc - 0.5}] [expr {$nx + $capm_shift}] [expr {$yc + 0.5}]
+        }
+    }
+}
+
+# CHANNEL TRACKS
+# A row carries only the lines of its own bits, each ending at its last unit.
+for {set row 0} {$row < $rows + 2} {incr row} {
+    set track_end($row,0) $array_w
+    for {set index 0} {$index < $track_count} {incr index} {
+        if {![info exists track_end($row,$index)]} continue
+        set y [track_y $row $index]
+        set half [expr {$index == 0 ? 0.1 : 0.07}]
+        rect m2 [expr {[bus_x $index] - 0.2}] [expr {$y - $half}] $track_end($row,$index) [expr {$y + $half}]
+        cut via2 [bus_x $index] $y
+        lappend bus_taps($index) $y
+    }
+}
+
+# SUBSTRATE TAPS
+# A p-tap strip under every channel keeps each switch within the latch-up
+# distance; its li is tied to the vss track west of the array.
+for {set row 0} {$row < $rows + 2} {incr row} {
+    set y [expr {$row * $unit_h + 0.25}]
+    rect psd -1.3 [expr {$y - 0.205}] $array_w [expr {$y + 0.205}]
+    rect psc -1.18 [expr {$y - 0.085}] [expr {$array_w - 0.12}] [expr {$y + 0.085}]
+    rect li -1.26 [expr {$y - 0.085}] [expr {$array_w - 0.04}] [expr {$y + 0.085}]
+    cut mcon -0.9 $y
+    rect m1 -1.05 [expr {$y - 0.15}] -0.75 [track_y $row 0]
+    cut via1 -0.9 [track_y $row 0]
+}
+
+# TANK STRAPS AND BUSES
+# m5 at its via4 width over every column's top plates, joined north of the
+# array by two m4 buses; outp straps cross the outn bus on m5.
+set strap_half 0.9
+set bus_n_y [expr {$array_h + 1.8}]
+set bus_p_y [expr {$array_h + 5.8}]
+set strap_y0 [expr {$unit_h + $mid_y - 1.0}]
+set strap_xs {}
+set outp_straps {}
+set outn_straps {}
+for {set column 1} {$column <= $columns} {incr column} {
+    set px [expr {$column * $unit_wd + $plate_half_w - $capm_shift}]
+    set nx [expr {$column * $unit_wd + $unit_n_x + $capm_shift}]
+    rect m5 [expr {$px - $strap_half}] $strap_y0 [expr {$px + $strap_half}] [expr {$bus_p_y + 0.8}]
+    cut via4 $px $bus_p_y
+    rect m5 [expr {$nx - $strap_half}] $strap_y0 [expr {$nx + $strap_half}] [expr {$bus_n_y + 0.8}]
+    cut via4 $nx $bus_n_y
+    lappend strap_xs $px $nx
+    lappend outp_straps $px
+    lappend outn_straps $nx
+}
+
+# INVERTERS
+# Two rows under the array's south-west corner, clear of the tap strips.
+# Columns 0..3 drive r k (an nfet pull-up on b k over an nfet pull-down on
+# g k), columns 4..7 are inverters that drive g k from b k.
+set drvp_half [lindex $drvp_box 3]
+set drvn_half [lindex $drvn_box 3]
+set drv_pitch [expr {2 * [lindex $drvp_box 2]}]
+set drvp_y [on_grid [expr {-0.8 - $drvp_half}]]
+set drv_track0 [expr {$drvp_y - $drvp_half - 0.5}]
+set drvn_y [on_grid [expr {$drv_track0 - 11 * 0.5 - 0.5 - $drvn_half}]]
+proc drv_x {index} {
+    global drv_pitch
+    return [expr {[bus_x 0] - 10.4 + $index * $drv_pitch}]
+}
+proc drv_track {index} {
+    global drv_track0
+    return [expr {$drv_track0 - $index * 0.5}]
+}
+set p_gate_lo [expr {$driver_pw / 2.0 + 0.205}]
+set n_gate_hi [expr {$driver_nw / 2.0 + 0.16}]
+for {set index 0} {$index < 8} {incr index} {
+    set x [drv_x $index]
+    if {$index < 4} {
+        place vco_core_pullup $x $drvp_y
+        set top_l $driver_nl
+    } else {
+        place vco_core_drvp $x $drvp_y
+        set top_l $driver_pl
+    }
+    place vco_core_drvn $x $drvn_y
+    set ps [expr {$x + [stripe_x $top_l 1 0]}]
+    set pd [expr {$x + [stripe_x $top_l 1 1]}]
+    set ns [expr {$x + [stripe_x $driver_nl 1 0]}]
+    set nd [expr {$x + [stripe_x $driver_nl 1 1]}]
+
+    # sources to the ring taps
+    rect m1 [expr {$ps - 0.47}] [expr {$drvp_y - 0.2}] [expr {$ps + 0.115}] [expr {$drvp_y + $driver_pw / 2.0}]
+    rect m1 [expr {$ps - 0.47}] [expr {$drvp_y - 0.2}] [expr {$ps - 0.22}] [expr {$drvp_y + $driver_pw / 2.0 + 0.945}]
+    rect m1 [expr {$ns - 0.355}] [expr {$drvn_y - 0.2}] [expr {$ns + 0.115}] [expr {$drvn_y + 0.2}]
+    rect m1 [expr {$ns - 0.355}] [expr {$drvn_y - $driver_nw / 2.0 - 0.9}] [expr {$ns - 0.105}] [expr {$drvn_y + 0.2}]
+
+    # gates and drain
+    if {$index < 4} {
+        rect m1 [expr {$x - 0.15}] [expr {[drv_track $index] - 0.2}] [expr {$x + 0.15}] [expr {$drvp_y - $n_gate_hi}]
+        rect m1 [expr {$x - 0.15}] [expr {$drvn_y + $n_gate_hi}] [expr {$x + 0.15}] [expr {[drv_track [expr {4 + $index}]] + 0.2}]
+    } else {
+        rect m1 [expr {$x - 0.15}] [expr {$drvn_y + $n_gate_hi}] [expr {$x + 0.15}] [expr {$drvp_y - $p_gate_lo}]
+    }
+    set dx [expr {$pd + 0.11}]
+    rect m1 [expr {$pd - 0.115}] [expr {$drvp_y - 0.3}] [expr {$dx + 0.115}] [expr {$drvp_y + 0.3}]
+    rect m1 [expr {$dx - 0.115}] [expr {$drvn_y - 0.3}] [expr {$dx + 0.115}] [expr {$drvp_y + 0.3}]
+    rect m1 [expr {$nd - 0.115}] [expr {$drvn_y - 0.3}] [expr {$dx + 0.115}] [expr {$drvn_y + $driver_nw / 2.0}]
+    set drain_x($index) $dx
+}
+
+# supply rails along the ring taps
+set rail_x0 [expr {[drv_x 0] - 1.2}]
+set rail_x1 [expr {[drv_x 7] + 1.2}]
+set vdd_rail [list [expr {$drvp_y + $driver_pw / 2.0 + 0.715}] [expr {$drvp_y + $driver_pw / 2.0 + 0.945}]]
+set vss_rail [list [expr {$drvn_y - $driver_nw / 2.0 - 0.9}] [expr {$drvn_y - $driver_nw / 2.0 - 0.67}]]
+pin vdd m1 $rail_x0 [lindex $vdd_rail 0] $rail_x1 [lindex $vdd_rail 1]
+pin vss m1 $rail_x0 [lindex $vss_rail 0] $rail_x1 [lindex $vss_rail 1]
+set vss_rail_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
+stack [bus_x 0] $vss_rail_y 1 3
+
+# driver tracks: b0..b3, g0..g3, r0..r3
+for {set bit 0} {$bit < 4} {incr bit} {
+    set inv_r [expr {$bit}]
+    set inv_g [expr {4 + $bit}]
+
+    set y [drv_track $bit]
+    cut via1 [drv_x $inv_r] $y
+    cut via1 [drv_x $inv_g] $y
+    pin b$bit m2 [expr {[drv_x $inv_r] - 0.3}] [expr {$y - 0.12}] [expr {[drv_x $inv_g] + 0.3}] [expr {$y + 0.12}]
+
+    set y [drv_track [expr {4 + $bit}]]
+    set bus [bus_x [expr {1 + $bit}]]
+    set xs [list $bus [drv_x $inv_r] $drain_x($inv_g)]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.12}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.12}]
+    cut via1 [drv_x $inv_r] $y
+    cut via1 $drain_x($inv_g) $y
+    cut via2 $bus $y
+    lappend bus_ends([expr {1 + $bit}]) $y
+
+    set y [drv_track [expr {8 + $bit}]]
+    set rx [bus_x [expr {5 + $bit}]]
+    set xs [list $rx $drain_x($inv_r)]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.12}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.12}]
+    cut via1 $drain_x($inv_r) $y
+    cut via2 $rx $y
+    lappend bus_ends([expr {5 + $bit}]) $y
+}
+
+# CROSS-COUPLED PAIR
+# Dummy, M1, M2, M2, M1, dummy in one row north of the tank buses. Drains and
+# sources are strapped on m2 across the row; the gates go to m2 lines outside
+# the guard rings, and m3 verticals at both ends join each net.
+set pair_pitch [sd_pitch $pair_l $pair_half_nf]
+set pair_cell_w [expr {2 * [lindex $pair_box 2]}]
+set dummy_cell_w [expr {2 * [lindex $pair_dummy_box 2]}]
+set center_x [on_grid [expr {$array_w / 2.0}]]
+set row_w [expr {4 * $pair_cell_w + 2 * $dummy_cell_w + 5 * 0.3}]
+set row_left [on_grid [expr {$center_x - $row_w / 2.0}]]
+set row_right [expr {$center_x + $row_w / 2.0}]
+set drain_off [expr {0.12 * $pair_fw}]
+set source_off [expr {0.36 * $pair_fw}]
+set gate_near [expr {$pair_fw / 2.0 + 1.4}]
+set gate_far [expr {$pair_fw / 2.0 + 3.4}]     ;# 1.6 um from the near line, to keep outp-outn coupling down
+set pair_y [on_grid [expr {$bus_p_y + 0.8 + 1.0 + $gate_far + 0.2}]]
+set pair_pad_lo [expr {$pair_fw / 2.0 + 0.16}]
+set pair_pad_hi [expr {$pair_fw / 2.0 + 0.39}]
+set outn_x [list [expr {$row_left - 1.0}] [expr {$row_right + 1.0}]]
+set outp_x [list [expr {$row_left - 2.2}] [expr {$row_right + 2.2}]]
+set tail_x [list [expr {$row_left - 3.4}] [expr {$row_right + 3.4}]]
+set line_x0 [expr {$row_left - 3.7}]
+set line_x1 [expr {$row_right + 3.7}]
+
+set x $row_left
+set ring_sides {}
+foreach kind {dummy m1 m2 m2 m1 dummy} {
+    if {$kind eq "dummy"} {
+        set cx [on_grid [expr {$x + $dummy_cell_w / 2.0}]]
+        place vco_core_pair_dummy $cx $pair_y
+        set last [expr {$cx + [stripe_x $pair_l 2 2]}]
+        rect m1 [expr {$cx + [stripe_x $pair_l 2 0] - 0.115}] [expr {$pair_y - $pair_pad_hi}] [expr {$last + 0.115}] [expr {$pair_y + $pair_pad_hi}]
+        set side [expr {[lindex $pair_dummy_box 2] - 0.21}]
+        rect m1 [expr {$cx - $side}] [expr {$pair_y - 0.3}] [expr {$cx + $side}] [expr {$pair_y + 0.3}]
+        lappend ring_sides [expr {$cx - $side}] [expr {$cx + $side}]
+        set x [expr {$x + $dummy_cell_w + 0.3}]
+        continue
+    }
+    set cx [on_grid [expr {$x + $pair_cell_w / 2.0}]]
+    place vco_core_pair $cx $pair_y
+    lappend ring_sides [expr {$cx - [lindex $pair_box 2] + 0.21}] [expr {$cx + [lindex $pair_box 2] - 0.21}]
+    set drain_y [expr {$kind eq "m1" ? $pair_y - $drain_off : $pair_y + $drain_off}]
+    for {set k 0} {$k <= $pair_half_nf} {incr k} {
+        set sx [expr {$cx + [stripe_x $pair_l $pair_half_nf $k]}]
+        if {$k % 2 == 1} {
+            cut via1 $sx $drain_y
+        } else {
+            cut via1 $sx [expr {$pair_y - $source_off}]
+            cut via1 $sx [expr {$pair_y + $source_off}]
+        }
+    }
+
+    # gate bars, then stubs to the gate lines: M1 gates are outn, M2 gates outp
+    set reach [expr {$kind eq "m1" ? $gate_far : $gate_near}]
+    foreach side {1 -1} {
+        set xa 1e9
+        set xb -1e9
+        for {set k 0} {$k < $pair_half_nf} {incr k} {
+            if {![has_pad $pair_l $pair_half_nf $k $side]} continue
+            set gx [expr {$cx + [stripe_x $pair_l $pair_half_nf $k] + $pair_pitch / 2.0}]
+            set xa [expr {min($xa, $gx - 0.145)}]
+            set xb [expr {max($xb, $gx + 0.145)}]
+        }
+        rect m1 $xa [expr {$pair_y + $side * $pair_pad_lo}] $xb [expr {$pair_y + $side * $pair_pad_hi}]
+        rect m1 [expr {$cx - 0.16}] [expr {$pair_y + $side * $pair_pad_lo}] [expr {$cx + 0.16}] [expr {$pair_y + $side * ($reach + 0.16)}]
+        cut via1 $cx [expr {$pair_y + $side * $reach}]
+    }
+    set x [expr {$x + $pair_cell_w + 0.3}]
+}
+
+# vss between the guard rings
+foreach {left right} [lrange $ring_sides 1 end-1] {
+    rect m1 [expr {$left - 0.115}] [expr {$pair_y - $pair_fw / 2.0 - 0.7}] [expr {$right + 0.115}] [expr {$pair_y + $pair_fw / 2.0 + 0.7}]
+}
+
+# m2 straps and gate lines, m3 verticals at both ends
+foreach {y width} [list [expr {$pair_y - $source_off}] 0.36 [expr {$pair_y + $source_off}] 0.36 \
+        [expr {$pair_y - $drain_off}] 0.36 [expr {$pair_y + $drain_off}] 0.36 \
+        [expr {$pair_y - $gate_near}] 0.4 [expr {$pair_y + $gate_near}] 0.4 \
+        [expr {$pair_y - $gate_far}] 0.4 [expr {$pair_y + $gate_far}] 0.4] {
+    rect m2 $line_x0 [expr {$y - $width / 2.0}] $line_x1 [expr {$y + $width / 2.0}]
+}
+foreach x $outp_x {
+    foreach y [list [expr {$pair_y - $drain_off}] [expr {$pair_y - $gate_near}] [expr {$pair_y + $gate_near}]] {cut via2 $x $y}
+    rect m3 [expr {$x - 0.2}] [expr {$bus_p_y - 0.4}] [expr {$x + 0.2}] [expr {$pair_y + $gate_near + 0.2}]
+    cut via3 $x $bus_p_y
+}
+foreach x $outn_x {
+    foreach y [list [expr {$pair_y + $drain_off}] [expr {$pair_y - $gate_far}] [expr {$pair_y + $gate_far}]] {cut via2 $x $y}
+    rect m3 [expr {$x - 0.2}] [expr {$bus_n_y - 0.4}] [expr {$x + 0.2}] [expr {$pair_y + $gate_far + 0.2}]
+    cut via3 $x $bus_n_y
+}
+
+# TAIL MIRROR
+# Pull-down, diode and tail in one row north of the pair, sharing the pair's
+# tail verticals. The diode's gate and drain meet on its gate bar.
+set tail_pitch [sd_pitch $tail_l $tail_nf]
+set tail_half [lindex $tail_box 3]
+set tail_y [on_grid [expr {$pair_y + $gate_far + 0.2 + 1.0 + $tail_half}]]
+set tail_vss_y [expr {$tail_y - 0.24 * $tail_fw}]
+set tail_net_y [expr {$tail_y + 0.24 * $tail_fw}]
+set ib_y [expr {$tail_y + $tail_fw / 2.0 + 1.4}]
+set pd_w [expr {2 * [lindex $pulldown_box 2]}]
+set diode_cell_w [expr {2 * [lindex $diode_box 2]}]
+set tail_cell_w [expr {2 * [lindex $tail_box 2]}]
+set tail_row_w [expr {$pd_w + $diode_cell_w + $tail_cell_w + 0.6}]
+set pd_x [on_grid [expr {$center_x - $tail_row_w / 2.0 + $pd_w / 2.0}]]
+set diode_x [on_grid [expr {$pd_x + $pd_w / 2.0 + 0.3 + $diode_cell_w / 2.0}]]
+set tail_cx [on_grid [expr {$diode_x + $diode_cell_w / 2.0 + 0.3 + $tail_cell_w / 2.0}]]
+place vco_core_pulldown $pd_x $tail_y
+place vco_core_diode $diode_x $tail_y
+place vco_core_tail $tail_cx $tail_y
+
+rect m2 [expr {[lindex $tail_x 0] - 0.3}] [expr {$tail_net_y - 0.3}] [expr {[lindex $tail_x 1] + 0.3}] [expr {$tail_net_y + 0.3}]
+rect m2 [expr {[bus_x 0] - 0.3}] [expr {$tail_vss_y - 0.3}] [expr {$tail_cx + [lindex $tail_box 2]}] [expr {$tail_vss_y + 0.3}]
+cut via2 [bus_x 0] $tail_vss_y
+for {set k 0} {$k <= $tail_nf} {incr k} {
+    set sx [expr {$tail_cx + [stripe_x $tail_l $tail_nf $k]}]
+    cut via1 $sx [expr {$k % 2 == 1 ? $tail_net_y : $tail_vss_y}]
+}
+foreach {cx box} [list $diode_x $diode_box $tail_cx $tail_box] {
+    set side [expr {[lindex $box 2] - 0.21}]
+    cut via1 [expr {$cx - $side}] $tail_vss_y
+    cut via1 [expr {$cx + $side}] $tail_vss_y
+}
+foreach x $tail_x {
+    cut via2 $x [expr {$pair_y - $source_off}]
+    cut via2 $x [expr {$pair_y + $source_off}]
+    cut via2 $x $tail_net_y
+    rect m3 [expr {$x - 0.2}] [expr {$pair_y - $source_off - 0.2}] [expr {$x + 0.2}] [expr {$tail_net_y + 0.2}]
+}
+
+# tail and diode gates to ib
+set tail_pad_lo [expr {$tail_fw / 2.0 + 0.16}]
+set tail_pad_hi [expr {$tail_fw / 2.0 + 0.39}]
+set first [expr {$tail_cx + [stripe_x $tail_l $tail_nf 0] + $tail_pitch / 2.0}]
+set last [expr {$tail_cx + [stripe_x $tail_l $tail_nf [expr {$tail_nf - 1}]] + $tail_pitch / 2.0}]
+set gate_half [expr {$tail_l / 2.0 - 0.02}]
+rect m1 [expr {$first - $gate_half}] [expr {$tail_y + $tail_pad_lo}] [expr {$last + $gate_half}] [expr {$tail_y + $tail_pad_hi}]
+set diode_pad_lo [expr {$diode_w / 2.0 + 0.16}]
+set diode_pad_hi [expr {$diode_w / 2.0 + 0.39}]
+set diode_drain [expr {$diode_x + [stripe_x $diode_l 1 1]}]
+set diode_gate_half [expr {$diode_l / 2.0 - 0.02}]
+rect m1 [expr {$diode_x - $diode_gate_half}] [expr {$tail_y + $diode_pad_lo}] [expr {$diode_drain + 0.115}] [expr {$tail_y + $diode_pad_hi}]
+rect m1 [expr {$diode_drain - 0.115}] [expr {$tail_y + $diode_w / 2.0 - 0.3}] [expr {$diode_drain + 0.115}] [expr {$tail_y + $diode_pad_hi}]
+cut via1 [expr {$diode_x + [stripe_x $diode_l 1 0]}] $tail_vss_y
+foreach x [list $diode_x $tail_cx] pad [list $diode_pad_lo $tail_pad_lo] {
+    rect m1 [expr {$x - 0.16}] [expr {$tail_y + $pad}] [expr {$x + 0.16}] [expr {$ib_y + 0.16}]
+    cut via1 $x $ib_y
+}
+pin ib m2 [expr {$diode_x - 0.2}] [expr {$ib_y - 0.2}] [expr {$tail_cx + 0.2}] [expr {$ib_y + 0.2}]
+
+# pull-down: source to the vss strap, drain to the diode, gate to enb
+set pd_source [expr {$pd_x + [stripe_x $pulldown_l 1 0]}]
+set pd_drain [expr {$pd_x + [stripe_x $pulldown_l 1 1]}]
+set pd_low [expr {$tail_y - 0.25}]
+set pd_high [expr {$tail_y + 0.25}]
+cut via1 $pd_source $pd_low
+rect m2 [expr {$pd_source - 0.16}] [expr {$tail_vss_y}] [expr {$pd_source + 0.16}] $pd_low
+cut via1 $pd_drain $pd_high
+cut via1 $diode_drain $pd_high
+rect m2 [expr {$pd_drain - 0.16}] [expr {$pd_high - 0.16}] [expr {$diode_drain + 0.16}] [expr {$pd_high + 0.16}]
+set pd_pad_lo [expr {$pulldown_w / 2.0 + 0.16}]
+rect m1 [expr {$pd_x - 0.145}] [expr {$tail_y - $pd_pad_lo - 0.3}] [expr {$pd_x + 0.145}] [expr {$tail_y - $pd_pad_lo}]
+rect m1 [expr {$pd_x - 0.16}] [expr {$tail_y + $pd_pad_lo}] [expr {$pd_x + 0.16}] [expr {$ib_y + 0.16}]
+cut via1 $pd_x $ib_y
+pin enb m2 [expr {$pd_x - 0.3}] [expr {$ib_y - 0.2}] [expr {$pd_x + 0.3}] [expr {$ib_y + 0.2}]
+
+# en has no device in the core; it is kept as a labelled pin.
+pin en m2 [expr {$pd_x - 2.3}] [expr {$ib_y - 0.2}] [expr {$pd_x - 1.3}] [expr {$ib_y + 0.2}]
+
+# VSS SPINE
+# The westmost bus vertical carries vss from the driver rails to the tail row.
+set pair_ring_left [lindex $ring_sides 0]
+rect m2 [expr {[bus_x 0] - 0.2}] [expr {$pair_y - 0.15}] [expr {$pair_ring_left + 0.2}] [expr {$pair_y + 0.15}]
+cut via1 $pair_ring_left $pair_y
+cut via2 [bus_x 0] $pair_y
+rect m3 [expr {[bus_x 0] - 0.2}] [expr {$vss_rail_y - 0.2}] [expr {[bus_x 0] + 0.2}] [expr {$tail_vss_y + 0.3}]
+
+# bit buses: g k from its driver track, na k and nb k from their resistor stubs
+for {set index 1} {$index < $track_count} {incr index} {
+    set ends [concat $bus_taps($index) $bus_ends($index)]
+    set x [bus_x $index]
+    rect m3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+}
+
+# FIXED TANK CAPACITANCE
+# The thick-oxide MOS capacitors flank the pair row, M6 (outp) west and M7 (outn)
+# east; C1 sits west of M6 above the buses.
+set bus_xs [concat $strap_xs $outp_x $outn_x]
+set vss_left [lindex $ring_sides 0]
+set vss_right [lindex $ring_sides end]
+if {$moscap_w > 0} {
+    set moscap_fw [expr {double($moscap_w) / $moscap_nf}]
+    set moscap_half [lindex $moscap_box 2]
+    set moscap_pitch [sd_pitch $moscap_l $moscap_nf]
+    set moscap_ring [expr {($moscap_nf * $moscap_pitch + 0.29) / 2.0 + $moscap_ring_gap}]
+    set moscap_gate_half [expr {$moscap_l / 2.0 - 0.02}]
+    set m6_x [on_grid [expr {$line_x0 - 1.0 - $moscap_half}]]
+    set m7_x [on_grid [expr {$line_x1 + 1.0 + $moscap_half}]]
+    foreach cx [list $m6_x $m7_x] bus_y [list $bus_p_y $bus_n_y] {
+        place vco_core_moscap $cx $pair_y
+        for {set k 0} {$k <= $moscap_nf} {incr k} {
+            cut via1 [expr {$cx + [stripe_x $moscap_l $moscap_nf $k]}] $pair_y
+        }
+        cut via1 [expr {$cx - $moscap_ring}] $pair_y
+        cut via1 [expr {$cx + $moscap_ring}] $pair_y
+        set first [expr {$cx + [stripe_x $moscap_l $moscap_nf 0] + $moscap_pitch / 2.0}]
+        set last [expr {$cx + [stripe_x $moscap_l $moscap_nf [expr {$moscap_nf - 1}]] + $moscap_pitch / 2.0}]
+        set lo [expr {$pair_y - $moscap_fw / 2.0 - 0.39}]
+        rect m1 [expr {$first - $moscap_gate_half}] $lo [expr {$last + $moscap_gate_half}] [expr {$pair_y - $moscap_fw / 2.0 - 0.16}]
+        rect m1 [expr {$cx - 0.16}] [expr {$bus_y - 0.2}] [expr {$cx + 0.16}] [expr {$lo + 0.1}]
+        stack $cx $bus_y 1 4
+        lappend bus_xs $cx
+    }
+    set vss_left [expr {$m6_x - $moscap_ring}]
+    set vss_right [expr {$m7_x + $moscap_ring}]
+    set fixed_limit [expr {$m6_x - $moscap_half - 1.5}]
+    set fixed_limit_east [expr {$m7_x + $moscap_half + 1.5}]
+} else {
+    set fixed_limit [expr {$line_x0 - 1.5}]
+    set fixed_limit_east [expr {$line_x1 + 1.5}]
+}
+
+# C1 is split in two mirrored halves, so that each tank side carries one
+# bottom plate: C1A (top plate outp) west of M6, C1B (top plate outn) east of M7.
+proc nearest {xs x} {
+    set best [lindex $xs 0]
+    foreach value $xs {
+        if {abs($value - $x) < abs($best - $x)} {set best $value}
+    }
+    return $best
+}
+if {$fixed_mim > 0} {
+    set fixed_half [expr {$fixed_mim / 2.0 + 0.93}]
+    set fixed_cy [on_grid [expr {$bus_p_y + 0.8 + 1.5 + $fixed_mim / 2.0 + 0.2}]]
+    set halves [list \
+        [list [on_grid [expr {$fixed_limit - $fixed_half}]] "" -1 $outp_straps $bus_p_y $bus_n_y] \
+        [list [on_grid [expr {$fixed_limit_east + $fixed_half}]] h 1 $outn_straps $bus_n_y $bus_p_y]]
+    foreach half $halves {
+        lassign $half cx orient sense straps top_bus bottom_bus
+        place vco_core_fixed $cx $fixed_cy $orient
+
+        # Top plate to the nearest strap of its side on m5, then down to its bus.
+        set top_x [expr {$cx + $sense * $capm_shift}]
+        set drop [nearest $straps $top_x]
+        cut via4 $top_x $fixed_cy
+        rect m5 [expr {min($drop, $top_x) - $strap_half}] [expr {$fixed_cy - 1.0}] [expr {max($drop, $top_x) + $strap_half}] [expr {$fixed_cy + 1.0}]
+        rect m5 [expr {$drop - $strap_half}] [expr {$top_bus - 0.8}] [expr {$drop + $strap_half}] [expr {$fixed_cy + 1.0}]
+        cut via4 $drop $top_bus
+
+        # Bottom plate down to the other bus on m3.
+        set bottom_x [expr {$cx - $sense * ($fixed_mim / 2.0 + 0.45)}]
+        rect m3 [expr {$bottom_x - 0.25}] [expr {$bottom_bus - 0.4}] [expr {$bottom_x + 0.25}] $fixed_cy
+        cut via3 $bottom_x $bottom_bus
+        lappend bus_xs $drop $bottom_x
+    }
+}
+
+# vss strap through the pair row, tying every guard ring
+rect m2 [expr {$vss_left - 0.2}] [expr {$pair_y - 0.15}] [expr {$vss_right + 0.2}] [expr {$pair_y + 0.15}]
+foreach x $ring_sides {cut via1 $x $pair_y}
+
+# TANK BUSES AND PINS
+set bus_x0 [expr {[tcl::mathfunc::min {*}$bus_xs] - 1.2}]
+set bus_x1 [expr {[tcl::mathfunc::max {*}$bus_xs] + 1.2}]
+rect m4 $bus_x0 [expr {$bus_n_y - 0.8}] $bus_x1 [expr {$bus_n_y + 0.8}]
+rect m4 $bus_x0 [expr {$bus_p_y - 0.8}] $bus_x1 [expr {$bus_p_y + 0.8}]
+pin outn m4 [expr {$center_x - 1.0}] [expr {$bus_n_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_n_y + 0.8}]
+pin outp m4 [expr {$center_x - 1.0}] [expr {$bus_p_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_p_y + 0.8}]
+
+# OUTPUT
+# Magic drops some contact cuts where a via of the top cell lands on a
+# generator cell, so the core is written flat.
+select top cell
+flatten vco_core
+load vco_core
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt

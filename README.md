@@ -2,18 +2,18 @@
 
 ocalock is the LO macro of a SKY130 2.4 GHz transmitter that sleeps between packets. An NMOS cross-coupled LC VCO near 4.9 GHz drives, through a common-source buffer, the PMOS tail of an injection-locked divide-by-2 (ILFD), which gives a differential LO from 2.400 to 2.4835 GHz. Three resistor-loaded CML divide-by-2 stages and a CML-to-CMOS converter bring the LO down to a counter clock at f_VCO/16. The VCO and the ILFD each have a 4-bit MIM bank on one shared band code, so the divider's free-running frequency tracks half the VCO across the band. The macro runs from one supply of 1.62 to 1.98 V over -40 to 85 C and powers down completely when enable is low.
 
-This is the first cut of the whole macro on transistors. It wakes and locks at a forced band code. The counter and band search, the real-number model, the logic's flow, the drawn VCO core and the datasheet are not built yet, and every row that depends on them stands open in `signoff/pending`.
+The analog macro is built on transistors and meets its rows at the tt, slow and fast corners, with mismatch where the specification asks for it. The VCO core (the cross-coupled pair, its tail and the switched bank) is drawn in Magic, and every macro bench simulates it as extracted. The counter and band search, the real-number model, the logic's flow and the datasheet are not built yet, and every row that depends on them stands open in `signoff/pending`.
 
 ## Block diagram
 
 ```
  iref ──> [bias] ──> one current to each block (all off when enable is low)
 
- vtune ──> [tune_hold] ──> vctl   (vdd/2 while the search counts)
+ vtune ──> [tune_hold] ──> vctl   (a varactor replica's level while the search counts)
                             │
  band ─┬──> [vco_core + vco_varactor + coil_1n] ──> [vco_buffer] ──┐
-       │                                                           │ injection gate
-       └──> [ilfd + coil_4n, centre tap at vss] <──────────────────┘
+       │                    vctl                                   │ injection gate
+       └──> [ilfd + fine-tune copy + coil_4n, centre tap at vss] <─┘
                    │
                    └──> lo_p, lo_n ──> [cml_div2] ──> [cml_div2] ──> [cml_div2] ──> [cml_to_cmos] ──> clk_count
                                                                                                         │
@@ -27,7 +27,7 @@ This is the first cut of the whole macro on transistors. It wakes and locks at a
 | Port | Dir | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
-| iref | in | 100 uA reference current sunk into the macro while enable is high |
+| iref | in | 100 uA reference current sunk into the macro while enable is high; open (the pin rests high) while enable is low |
 | enable | in | high runs the macro, low powers it down and resets the logic |
 | clk_ref | in | 32 MHz reference, may run in power-down |
 | rst_n | in | asynchronous reset of the logic |

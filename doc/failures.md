@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built at the typical corner, with its cause and the fix that went in.
+Each entry is a failure met while the macro was built, with its cause and the fix that went in. The first sections come from the first cut at the typical corner, the last ones from the work that closed the corners and drew the VCO core.
 
 ## Bias
 
@@ -38,3 +38,39 @@ Each entry is a failure met while the first cut was built at the typical corner,
 - lockrange first read 85 to 217 ppm at typical while the divider held lock in every case. The LO phase against half the VCO phase showed a slow creep after each band step, because the off bank plates settle through their 40 kOhm bias resistors (about 12 ns for the top bit) and the lock phase follows them. Start-up and each band step now get 50 ns before the measurement window.
 - The supply bench's macro run took over 12 CPU minutes for 60 ns, because its tank noise sources stepped every 2 ps and each step is a breakpoint. The noise sources of the macro benches now step every 10 ps, with sigma sized for that step.
 - The powerdown bench took 16 CPU minutes once the tank noise sources were shared with it, for the same reason. Power-down has no oscillation to seed, so it no longer includes them.
+
+## VCO at every corner
+
+- Coverage at slow had no room for the wire estimate. With 60 fF differential of estimated wiring, f_max at slow fell to 4.855 GHz. About 85 fF of the fixed MIM came out, and the bank unit (4.25 to 4.36 um) and the varactor (W = 140 to 170) grew, which gave 5.079 GHz at slow and 4.674 GHz at fast on the schematic.
+- A thick-oxide pfet accumulation capacitor cut the tank swing by about 25%. Its model gives a Q of about 5.7 at 5 GHz. The fixed MOS capacitors are nfet_g5v0d10v5 in inversion instead (Q about 660), and a .noise check shows no negative noise from them.
+- The span at tt was only 2.96 band steps at first. The varactor went to W = 170 and the fixed MIM down a little more.
+- The off bank plates peaked at 2.34 V at the fast corner. The plate bias now comes from nfet followers that rest the off plates at VDD - Vt (about 1.56 V), which costs 0.13% of f_max at slow.
+- The held level was still moving 130 ns after the hold began at slow, because standard-Vt transmission gates measure 18 to 89 kOhm near mid-rail there. The hold and vtune gates are low-Vt now (under 1.2 kOhm), and the replica network runs at a third of its first resistance.
+- A VDD-minus-Vsg replica moved the wrong way over corners, because the varactor's C-V step sits near 0.93 to 0.97 V at every corner while Vsg moves. The held level now mixes about 0.39 of VDD with 0.30 of the Vsg of a varactor-like pfet diode.
+- Code 0 at slow fitted too few cycles into the coverage window. The window is now 20 cycles from 8 ns.
+
+## Drawn VCO core
+
+- Tail fingers were left floating in LVS. A cell centre off the 5 nm grid made minimum vias too narrow and Magic wrote no cut. Cell centres sit on a 10 nm grid now, and coordinates go to Magic in internal units.
+- Magic's minimum contacts lack the end-of-line enclosure of via.5a, m2.5 and via2.4a. Every via gets its own metal pads.
+- The bank switches were more than 15 um from a tap (LU.2). A p-tap strip runs under every channel.
+- Magic counts metal 4 over a MIM's bottom plate as wiring even inside capm, which added 22.5 fF across C1. The top contacts cover half of each plate, which halves the effect.
+- The first drawn core lost 4% of f_max at slow (5.096 to 4.886 GHz) and shrank the coarse range at tt from 17.2 to 13.9%. Each bit's plate nets ran across the common-centroid array and carried 21 to 72 fF, in series with the off units. Every unit now has its own plates, switch and plate resistors (2.4 to 3.4 fF a plate), the bank unit went to 4.6 um and the fixed MIM became two mirrored halves of 9.75 um. f_max at slow is 5.104 GHz on the extracted core.
+- The layout still drew the bias-line pull-ups as pfets after the schematic moved to nfet followers, and LVS failed. The script draws the nfets now.
+- A stale GDS was checked once without notice, because Magic keeps the old file after a script error. The Makefile deletes the GDS first and checks that a new one was written.
+- Benches ran two to five times slower on the extracted core, because Magic writes every finger as a device (184 MOS devices in the core). scripts/merge_fingers.py merges the fingers of each device into one instance with m and drops shorted dummies, which keeps every wiring capacitor and halves the run time.
+
+## Divider at every corner
+
+- The ILFD did not follow the fine tune, so the divider lost lock at the high ends at the fast corner. An AC-coupled copy of the varactor (gate through a 31 um MIM, held at VDD through 0.6 MOhm, tau 1.1 to 1.6 us) now makes its free-running frequency follow vctl within about 0.3%.
+- Replacing the ILFD's MOS capacitors with MIM broke the corner tracking (+1.15% at fast, -0.9% at slow), because the VCO's tank is partly MOS. Thick-oxide pfet MOS capacitors in the same share as the VCO's bring the spread to about 0.2%.
+- The first bank copy kept the old pfet plate drivers, so the two banks drifted apart across the codes. The ILFD copies the VCO's nfet followers now.
+- Scratch free-running decks read a false 0.35% code offset, because a failed operating point left the slow follower-biased plates at different voltages. The decks step the band bits after t = 0, as the benches do.
+- The slow c0_low case read 249 ppm, because the ILFD starts about 30 ns after enable at code 0 and the VCO and on plates settle with time constants near 15 ns. The lockrange cases were re-timed (95 ns start-up, 24 ns fine-tune steps, 36 ns band steps).
+- The ILFD leaked 2.3 uA in power-down at fast and 85 C. Its minimum-length PMOS tail devices leak 23.5 nA/um with about 1.7 V across them, against 0.1 nA/um at L = 0.18. The tail devices are L = 0.18 now, and the ILFD leaks 0.01 uA.
+- In ngspice's control language `>` inside `let` is an output redirection and `max(a, b)` is not elementwise. The peak measures use `gt` and abs() forms.
+- The lock-edge bench first applied no detuning, because parameter braces inside a behavioural expression were evaluated once. It uses a fixed capacitor whose current a controlled source partly cancels, with named parameters.
+
+## Power-down
+
+- The bias pulled the iref pin to vss in power-down, so the bench's reference source sank 1.98 uA into the macro. A series switch now disconnects the pin from the diode, and the pin rests high.
