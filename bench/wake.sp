@@ -20,9 +20,8 @@ save xdut.xcore.xvco.xvco_core.tail xdut.xcore.xvco.xvco_core.na0 xdut.xcore.xvc
 save xdut.xcore.xilfd.tail xdut.xcore.xilfd.cg_p xdut.xcore.xilfd.cg_n
 save xdut.xcore.xilfd.na0 xdut.xcore.xilfd.nb0 xdut.xcore.xilfd.g0 xdut.xcore.xilfd.na1 xdut.xcore.xilfd.nb1 xdut.xcore.xilfd.g1
 save xdut.xcore.xilfd.na2 xdut.xcore.xilfd.nb2 xdut.xcore.xilfd.g2 xdut.xcore.xilfd.na3 xdut.xcore.xilfd.nb3 xdut.xcore.xilfd.g3
-* The record ends once lock has held 32 LO cycles past the 50 ns limit. A 4 ps step
-* moved the divide error by 16 ppm and the lock time by 3.5 ns against 2 ps (fast, band 15).
-tran 4p 66n 0 4p
+* A 4 ps step read 114.7 ppm of divide error at slow, band 15, where 2 ps reads 45.4.
+tran 2p 80n 0 2p
 let vco = v(xdut.xcore.vco_p) - v(xdut.xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
 let clk = v(clk_count)

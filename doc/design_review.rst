@@ -199,6 +199,7 @@ of the plan revised after it.
    * - R22
      - The CI budget was taken from bench times measured beside other jobs.
      - medium
-     - Each bench is timed alone, and the whole CI is held to 150 CPU
-       minutes.
-     - the CPU table and the CI wall time in the README.
+     - Not met yet. The extracted core's fingers are merged before
+       simulation, but the whole CI still takes about 263 CPU minutes,
+       mostly lockrange and wake; it stands in signoff/pending.
+     - the CPU table and the CI time in the README; no quiet run was taken.

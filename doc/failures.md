@@ -69,7 +69,16 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - The slow c0_low case read 249 ppm, because the ILFD starts about 30 ns after enable at code 0 and the VCO and on plates settle with time constants near 15 ns. The lockrange cases were re-timed (95 ns start-up, 24 ns fine-tune steps, 36 ns band steps).
 - The ILFD leaked 2.3 uA in power-down at fast and 85 C. Its minimum-length PMOS tail devices leak 23.5 nA/um with about 1.7 V across them, against 0.1 nA/um at L = 0.18. The tail devices are L = 0.18 now, and the ILFD leaks 0.01 uA.
 - In ngspice's control language `>` inside `let` is an output redirection and `max(a, b)` is not elementwise. The peak measures use `gt` and abs() forms.
+- On the extracted VCO the ILFD was off centre by up to 0.47% and its bank no longer copied the VCO's. Its bank unit went to 4.47 um, its fixed MIM to 15.05 um and its thick-oxide MOS capacitors to W = 280, and its bank plates carry a 3 fF a unit wire estimate like the drawn VCO's; the mid-tune offset is now within 0.1% at codes 0, 8 and 15 at every corner.
+- Free-running offsets read about 1.2% low at first, because a 24 to 36 ns window came before the divider's start-up and the plates' settling. The scratch decks measure at 63 to 75 ns.
+- Every lockrange run on the extracted core was voided, because the bench's lo_core instance and the VCO core's instance inside the vco level were both named xcore, and signoff rewrote the bench's probes under xcore as probes into the drawn cell. The core's instance is named xvco_core now.
+- The drawn core labels only bit 0's plates, so the peak measures read the VCO bank through that unit, which is on at codes 0 and 8 and off at 15.
 - The lock-edge bench first applied no detuning, because parameter braces inside a behavioural expression were evaluated once. It uses a fixed capacitor whose current a controlled source partly cancels, with named parameters.
+
+## Benches on the extracted core
+
+- A 4 ps step in the wake bench, tried to save CPU time, moved the divide error by tens of ppm and read 114.7 ppm at slow and band 15 in a clean-clone CI run. The wake bench is back at 2 ps.
+- The whole CI takes about 263 CPU minutes on the extracted core, over the 150 budgeted. It stands in signoff/pending.
 
 ## Power-down
 
