@@ -43,7 +43,7 @@ Code 0 switches every bank unit on (lowest frequency) and code 15 switches them 
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on 2026-12-21 (signoff 1.6c, 8 cores), except the three wake rows. That run had the wake bench at a 4 ps step, and it ended in SIGNOFF FAIL on lo_locked alone (114.7 ppm at slow, band 15) while every other row listed here was met. At 4 ps the step itself moves the divide error by tens of ppm, so the wake bench went back to 2 ps, and its rows below come from `signoff sim signoff/ocalock.toml wake --corner tt,slow,fast --at band=0,8,15` on 2026-12-21 with the 2 ps bench; its fast, band 15 case comes from an identical run of the same bench and design earlier that day (13.6 ppm, 16.9 ns), because the re-run's own case had not finished. The whole CI was not run again with the 2 ps bench before this was written. The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means that the VCO core was simulated as Magic extracts it from the drawn layout (capacitance only, fingers merged); every other block is a schematic with its wire estimates.
+The figures below come from a clean-clone run of `.ci/run` on 2026-12-21 (signoff 1.6c, 8 cores), except the three wake rows. That run had the wake bench at a 4 ps step, and it ended in SIGNOFF FAIL on lo_locked alone (114.7 ppm at slow, band 15) while every other row listed here was met. At 4 ps the step itself moves the divide error by tens of ppm, so the wake bench went back to 2 ps, and its rows below come from `signoff sim signoff/ocalock.toml wake --corner tt,slow,fast --at band=0,8,15` on 2026-12-21 with the 2 ps bench (all nine points met, 3.8 to 45.4 ppm and 16.9 to 27.5 ns). The whole CI was not run again with the 2 ps bench before this was written. The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means that the VCO core was simulated as Magic extracts it from the drawn layout (capacitance only, fingers merged); every other block is a schematic with its wire estimates.
 
 | Row | Limit | Typical | Worst | VCO core | Status |
 |---|---|---|---|---|---|
