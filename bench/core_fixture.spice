@@ -21,6 +21,6 @@ cnext_n div1n 0 20f
 
 * TANK NOISE
 .include tank_noise.spice
-inoise_vco xcore.vco_p xcore.vco_n dc 0 trrandom(2 10p 0 {vco_noise_sigma} 0)
-inoise_ilfd lo_p lo_n dc 0 trrandom(2 10p 0 {ilfd_noise_sigma} 0)
+inoise_vco xcore.vco_p xcore.vco_n dc 0 trrandom(2 {noise_step} 0 {vco_noise_sigma} 0)
+inoise_ilfd lo_p lo_n dc 0 trrandom(2 {noise_step} 0 {ilfd_noise_sigma} 0)
 .ic v(xcore.vco_p)={vdd+0.5m} v(xcore.vco_n)={vdd-0.5m} v(lo_p)=0.5m v(lo_n)=-0.5m

@@ -43,7 +43,7 @@ vctl vctl_drive 0 0.2
 rctl vctl_drive vctl 1k
 
 * TANK NOISE AND IMBALANCE
-inoise outp outn dc 0 trrandom(2 10p 0 {vco_noise_sigma} 0)
+inoise outp outn dc 0 trrandom(2 {noise_step} 0 {vco_noise_sigma} 0)
 .ic v(outp)={vdd+0.5m} v(outn)={vdd-0.5m}
 
 .control

@@ -5,27 +5,29 @@
 .include core_fixture.spice
 
 * ENABLE
-ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+* Enabled from the operating point: start-up from enable is the wake bench's, and
+* this bench only waits for the tank and divider to settle.
+ven en_drive 0 {vdd}
 renable en_drive en 300
-venb enb_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+venb enb_drive 0 0
 renb enb_drive enb 300
 
 * BAND CODE AND FINE TUNE
 * One run steps through six cases: code 0 low, code 0 high, code 8 high, code 8 low,
-* code 15 low, code 15 high. A fine-tune step gets 24 ns and a band step 36 ns. Start-up
-* gets 95 ns, because at the slow corner the divider starts about 30 ns after enable at
-* code 0, and the VCO and the on bank plates then settle with time constants near 15 ns.
+* code 15 low, code 15 high. A fine-tune step gets 24 ns and a band step 36 ns. The first
+* case gets 40 ns: from the enabled operating point the divider at the slow corner holds
+* its ratio within 10 ppm from 18 ns on, and the plates start at their bias.
 .param tune_low=0.2 tune_high={vdd-0.2}
-vb0 b0_drive 0 pwl(0 0 180n 0 180.1n {vdd})
+vb0 b0_drive 0 pwl(0 0 124n 0 124.1n {vdd})
 rb0 b0_drive b0 300
-vb1 b1_drive 0 pwl(0 0 180n 0 180.1n {vdd})
+vb1 b1_drive 0 pwl(0 0 124n 0 124.1n {vdd})
 rb1 b1_drive b1 300
-vb2 b2_drive 0 pwl(0 0 180n 0 180.1n {vdd})
+vb2 b2_drive 0 pwl(0 0 124n 0 124.1n {vdd})
 rb2 b2_drive b2 300
-vb3 b3_drive 0 pwl(0 0 120n 0 120.1n {vdd})
+vb3 b3_drive 0 pwl(0 0 64n 0 64.1n {vdd})
 rb3 b3_drive b3 300
-vctl vctl_drive 0 pwl(0 {tune_low} 96n {tune_low} 96.1n {tune_high} 156n {tune_high} 156.1n {tune_low}
-+ 216n {tune_low} 216.1n {tune_high})
+vctl vctl_drive 0 pwl(0 {tune_low} 40n {tune_low} 40.1n {tune_high} 100n {tune_high} 100.1n {tune_low}
++ 160n {tune_low} 160.1n {tune_high})
 rctl vctl_drive vctl 1k
 
 .control
@@ -37,7 +39,7 @@ save xcore.xvco.xvco_core.tail xcore.xvco.xvco_core.na0 xcore.xvco.xvco_core.nb0
 save xcore.xilfd.tail xcore.xilfd.cg_p xcore.xilfd.cg_n
 save xcore.xilfd.na0 xcore.xilfd.nb0 xcore.xilfd.g0 xcore.xilfd.na1 xcore.xilfd.nb1 xcore.xilfd.g1
 save xcore.xilfd.na2 xcore.xilfd.nb2 xcore.xilfd.g2 xcore.xilfd.na3 xcore.xilfd.nb3 xcore.xilfd.g3
-tran 5p 240n 0 5p
+tran 5p 184n 0 5p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
 
@@ -47,12 +49,12 @@ let lo = v(lo_p) - v(lo_n)
 let worst_ppm = 0
 let failed = 0
 let start = vector(6)
-let start[0] = 86.5n
-let start[1] = 110.5n
-let start[2] = 146.5n
-let start[3] = 170.5n
-let start[4] = 206.5n
-let start[5] = 230.5n
+let start[0] = 31.5n
+let start[1] = 54.5n
+let start[2] = 90.5n
+let start[3] = 114.5n
+let start[4] = 150.5n
+let start[5] = 174.5n
 let index = 0
 foreach name c0_low c0_high c8_high c8_low c15_low c15_high
   let t_from = start[index]

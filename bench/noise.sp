@@ -4,6 +4,9 @@
 
 .include core_fixture.spice
 
+* ngspice's KLU solver has no .noise analysis.
+.options sparse
+
 * ENABLE AND BAND 8 AT MID FINE TUNE
 ven en_drive 0 {vdd}
 renable en_drive en 300

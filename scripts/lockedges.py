@@ -23,6 +23,8 @@ LOCK_SPREAD_CYCLES = 0.02
 SLIP_CYCLES = 0.25
 TUNE_END_V = 0.2                       # fine-tune ends: 0.2 V and vdd - 0.2 V
 RES_FILES = {"typical": "nom", "high": "high", "low": "low"}
+# ngspice reads this from the run folder; the kit's models expect its HSPICE compatibility.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def corner_header(corner, pdk_root):
@@ -42,7 +44,7 @@ def corner_header(corner, pdk_root):
               f".include {combined}/corners/{process}/specialized_cells.spice",
               f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
               f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice",
-              ".option seed=1",
+              ".option seed=1 klu",
               f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
@@ -62,6 +64,7 @@ def write_deck(folder, corner, code, end, tank, netlists, pdk_root):
     text += f".include {ROOT / 'bench' / 'lockedges.sp'}\n"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
 
 def read_record(path):

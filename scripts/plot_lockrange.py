@@ -11,8 +11,8 @@ import numpy as np  # noqa: E402
 import lockmeas  # noqa: E402
 
 # Case, its start and the start of its measuring window in ns, as stepped by bench/lockrange.sp.
-CASES = (("c0_low", 1.0, 86.5), ("c0_high", 96.0, 110.5), ("c8_high", 120.0, 146.5),
-         ("c8_low", 156.0, 170.5), ("c15_low", 180.0, 206.5), ("c15_high", 216.0, 230.5))
+CASES = (("c0_low", 0.0, 31.5), ("c0_high", 40.0, 54.5), ("c8_high", 64.0, 90.5),
+         ("c8_low", 100.0, 114.5), ("c15_low", 124.0, 150.5), ("c15_high", 160.0, 174.5))
 WINDOW_NS = 8.0
 MIN_EDGES = 8
 

@@ -13,7 +13,7 @@ import plot_lockrange  # noqa: E402
 F_VCO = 4.9e9
 
 
-def record(path, *, drifting=None, drift_ppm=0.0, stop=240e-9, step=4e-12):
+def record(path, *, drifting=None, drift_ppm=0.0, stop=184e-9, step=4e-12):
     """VCO at 4.9 GHz and an LO on half of it; each case steps the LO phase by 0.1 cycle
     and settles in 2 ns, and the drifting case keeps a frequency error through its window."""
     time = np.arange(0.0, stop, step)
