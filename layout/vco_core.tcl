@@ -25,6 +25,10 @@ set driver_pw   1       ;# M11, M13
 set driver_pl   1
 set driver_nw   1       ;# M12, M14
 set driver_nl   0.5
+set rail_top    3       ;# R1, plate resistor segments in parallel
+set rail_bottom 2       ;# R2, segments in series
+set rail_cap_w  5       ;# M9, nfet gate capacitor on gate_rail
+set rail_cap_l  5
 
 # Bit of each active unit, row by row. The pattern is point-symmetric about
 # the centre unit, so every bit has its centroid at the array centre.
@@ -166,6 +170,7 @@ set res_box [device vco_core_res $poly_res [list w 0.35 l $segment_l guard 0]]
 set drvp_box [device vco_core_drvp $pfet [list w $driver_pw l $driver_pl nf 1 guard 1 viagt 100]]
 set drvn_box [device vco_core_drvn $nfet [list w $driver_nw l $driver_nl nf 1 guard 1 viagb 100]]
 device vco_core_pullup $nfet [list w $driver_nw l $driver_nl nf 1 guard 0]
+set rail_cap_box [device vco_core_rail_cap $nfet [list w $rail_cap_w l $rail_cap_l nf 1 guard 0 topc 1 botc 0 viagt 100]]
 if {$fixed_mim > 0} {
     device vco_core_fixed $mim [list w $fixed_mim l $fixed_mim ccov $mim_cover]
 }
@@ -451,13 +456,15 @@ for {set index 0} {$index < 8} {incr index} {
     set drain_x($index) $dx
 }
 
-# supply rails along the ring taps
+# Supply rails along the ring taps. The top rail is split between columns 3
+# and 4: the nfet pull-ups hang from vdd, the inverter pfets (sources and
+# their n-well rings) from gate_rail.
 set rail_x0 [expr {[drv_x 0] - 1.2}]
-set rail_x1 [expr {[drv_x 7] + 1.2}]
+set rail_split [expr {([drv_x 3] + [drv_x 4]) / 2.0}]
 set vdd_rail [list [expr {$drvp_y + $driver_pw / 2.0 + 0.715}] [expr {$drvp_y + $driver_pw / 2.0 + 0.945}]]
 set vss_rail [list [expr {$drvn_y - $driver_nw / 2.0 - 0.9}] [expr {$drvn_y - $driver_nw / 2.0 - 0.67}]]
-pin vdd m1 $rail_x0 [lindex $vdd_rail 0] $rail_x1 [lindex $vdd_rail 1]
-pin vss m1 $rail_x0 [lindex $vss_rail 0] $rail_x1 [lindex $vss_rail 1]
+set top_rail_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+pin vdd m1 $rail_x0 [lindex $vdd_rail 0] [expr {$rail_split - 0.1}] [lindex $vdd_rail 1]
 set vss_rail_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
 stack [bus_x 0] $vss_rail_y 1 3
 
@@ -488,6 +495,79 @@ for {set bit 0} {$bit < 4} {incr bit} {
     cut via2 $rx $y
     lappend bus_ends([expr {5 + $bit}]) $y
 }
+
+# GATE RAIL DIVIDER
+# Plate resistor segments east of the inverters: R1 in parallel from vdd
+# (bottom heads) to gate_rail (top heads), then R2 in series down to the
+# switch M8, which opens when en is low. The vdd end comes over the gate_rail
+# rail on m2.
+if {$rail_bottom % 2 != 0} {error "R2 must end on a top head"}
+set segments [expr {$rail_top + $rail_bottom}]
+set div_x0 [expr {[drv_x 7] + [lindex $drvp_box 2] + 2.0}]
+set div_head_top [expr {$top_rail_y - 1.5}]              ;# head metal reaches 1.05 um from its centre
+set div_cy [expr {$div_head_top - $segment_l / 2.0 - 1.0}]
+set div_head_bottom [expr {$div_cy - $segment_l / 2.0 - 1.0}]
+set div_xs {}
+for {set k 0} {$k < $segments} {incr k} {
+    set x [expr {$div_x0 + $k * $res_pitch}]
+    lappend div_xs $x
+    place vco_core_res $x $div_cy
+}
+set r1_last [lindex $div_xs [expr {$rail_top - 1}]]
+set tap_x [lindex $div_xs $rail_top]
+rect m1 [expr {$div_x0 - 0.125}] [expr {$div_head_top - 0.15}] [expr {$tap_x + 0.125}] [expr {$div_head_top + 0.15}]
+rect m1 [expr {$div_x0 - 0.125}] [expr {$div_head_bottom - 0.15}] [expr {$r1_last + 0.125}] [expr {$div_head_bottom + 0.15}]
+for {set k $rail_top} {$k < $segments - 1} {incr k} {
+    set xa [lindex $div_xs $k]
+    set xb [lindex $div_xs [expr {$k + 1}]]
+    set y [expr {($k - $rail_top) % 2 == 0 ? $div_head_bottom : $div_head_top}]
+    rect m1 [expr {$xa - 0.125}] [expr {$y - 0.15}] [expr {$xb + 0.125}] [expr {$y + 0.15}]
+}
+
+# vdd to the bottom heads of R1, gate_rail to the top join
+set vdd_x [expr {$div_x0 - 1.0}]
+cut via1 [expr {$rail_split - 0.45}] $top_rail_y
+rect m2 [expr {$rail_split - 0.6}] [expr {$top_rail_y - 0.15}] [expr {$vdd_x + 0.15}] [expr {$top_rail_y + 0.15}]
+rect m2 [expr {$vdd_x - 0.15}] [expr {$div_head_bottom - 0.15}] [expr {$vdd_x + 0.15}] [expr {$top_rail_y + 0.15}]
+rect m2 [expr {$vdd_x - 0.15}] [expr {$div_head_bottom - 0.15}] [expr {$div_x0 + 0.15}] [expr {$div_head_bottom + 0.15}]
+cut via1 $div_x0 $div_head_bottom
+rect m1 [expr {$rail_split + 0.1}] [lindex $vdd_rail 0] [expr {$tap_x + 0.125}] [lindex $vdd_rail 1]
+rect m1 [expr {$tap_x - 0.125}] $div_head_top [expr {$tap_x + 0.125}] [lindex $vdd_rail 1]
+set foot_x [lindex $div_xs end]
+
+# switch, its source on the vss rail
+set en_switch_x [expr {$foot_x + [lindex $drvn_box 2] + 2.0}]
+place vco_core_drvn $en_switch_x $drvn_y
+set ns [expr {$en_switch_x + [stripe_x $driver_nl 1 0]}]
+set nd [expr {$en_switch_x + [stripe_x $driver_nl 1 1]}]
+rect m1 [expr {$ns - 0.355}] [expr {$drvn_y - 0.2}] [expr {$ns + 0.115}] [expr {$drvn_y + 0.2}]
+rect m1 [expr {$ns - 0.355}] [expr {$drvn_y - $driver_nw / 2.0 - 0.9}] [expr {$ns - 0.105}] [expr {$drvn_y + 0.2}]
+set rail_x1 [expr {$en_switch_x + 1.2}]
+
+# Rail capacitor east of the switch, channel on vss, gate to the
+# tap on m2 along the top rail.
+set cap_x [on_grid [expr {$rail_x1 + 1.0 + [lindex $rail_cap_box 2]}]]
+set cap_y [on_grid [expr {[lindex $vss_rail 1] + 0.3 + [lindex $rail_cap_box 3]}]]
+place vco_core_rail_cap $cap_x $cap_y
+foreach k {0 1} {
+    set sx [expr {$cap_x + [stripe_x $rail_cap_l 1 $k]}]
+    rect m1 [expr {$sx - 0.115}] [lindex $vss_rail 0] [expr {$sx + 0.115}] $cap_y
+}
+set cap_gate_lo [expr {$cap_y + $rail_cap_w / 2.0 + 0.16}]
+rect m1 [expr {$cap_x - 0.16}] $cap_gate_lo [expr {$cap_x + 0.16}] [expr {$top_rail_y + 0.16}]
+cut via1 $cap_x $top_rail_y
+cut via1 $tap_x $top_rail_y
+rect m2 [expr {$tap_x - 0.15}] [expr {$top_rail_y - 0.15}] [expr {$cap_x + 0.15}] [expr {$top_rail_y + 0.15}]
+set rail_x1 [expr {$cap_x + [lindex $rail_cap_box 2]}]
+pin vss m1 $rail_x0 [lindex $vss_rail 0] $rail_x1 [lindex $vss_rail 1]
+cut via1 $nd $drvn_y
+rect m2 [expr {$foot_x - 0.15}] [expr {$drvn_y - 0.15}] [expr {$nd + 0.15}] [expr {$drvn_y + 0.15}]
+rect m2 [expr {$foot_x - 0.15}] [expr {$drvn_y - 0.15}] [expr {$foot_x + 0.15}] [expr {$div_head_top + 0.15}]
+cut via1 $foot_x $div_head_top
+set en_y [expr {$drvn_y + $n_gate_hi + 1.0}]
+rect m1 [expr {$en_switch_x - 0.15}] [expr {$drvn_y + $n_gate_hi}] [expr {$en_switch_x + 0.15}] [expr {$en_y + 0.16}]
+cut via1 $en_switch_x $en_y
+pin en m2 [expr {$en_switch_x - 0.3}] [expr {$en_y - 0.2}] [expr {$en_switch_x + 0.3}] [expr {$en_y + 0.2}]
 
 # CROSS-COUPLED PAIR
 # Dummy, M1, M2, M2, M1, dummy in one row north of the tank buses. Drains and
@@ -657,8 +737,6 @@ rect m1 [expr {$pd_x - 0.16}] [expr {$tail_y + $pd_pad_lo}] [expr {$pd_x + 0.16}
 cut via1 $pd_x $ib_y
 pin enb m2 [expr {$pd_x - 0.3}] [expr {$ib_y - 0.2}] [expr {$pd_x + 0.3}] [expr {$ib_y + 0.2}]
 
-# en has no device in the core; it is kept as a labelled pin.
-pin en m2 [expr {$pd_x - 2.3}] [expr {$ib_y - 0.2}] [expr {$pd_x - 1.3}] [expr {$ib_y + 0.2}]
 
 # VSS SPINE
 # The westmost bus vertical carries vss from the driver rails to the tail row.

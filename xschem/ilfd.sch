@@ -205,10 +205,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 60 2080 0 0 {name=M11 W=1 L=1 nf=1 mult=1 ad="'in
 T {L=1: off leak under 1 nA at fast} 110 2090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 2180 0 0 {name=M12 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=1 L=0.5: static, low leak"}
 T {W=1 L=0.5: static, low leak} 110 2190 0 0 0.15 0.15 {}
-N 80 2050 80 2020 {lab=vdd}
-C {devices/lab_pin.sym} 80 2020 0 0 {name=l48 sig_type=std_logic lab=vdd}
-N 80 2080 110 2080 {lab=vdd}
-C {devices/lab_pin.sym} 110 2080 0 0 {name=l49 sig_type=std_logic lab=vdd}
+N 80 2050 80 2020 {lab=gate_rail}
+C {devices/lab_pin.sym} 80 2020 0 0 {name=l48 sig_type=std_logic lab=gate_rail}
+N 80 2080 110 2080 {lab=gate_rail}
+C {devices/lab_pin.sym} 110 2080 0 0 {name=l49 sig_type=std_logic lab=gate_rail}
 N 80 2210 80 2240 {lab=vss}
 C {devices/lab_pin.sym} 80 2240 0 0 {name=l50 sig_type=std_logic lab=vss}
 N 80 2180 110 2180 {lab=vss}
@@ -276,10 +276,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 760 2080 0 0 {name=M21 W=1 L=1 nf=1 mult=1 ad="'i
 T {as M11} 810 2090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 2180 0 0 {name=M22 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="as M12"}
 T {as M12} 810 2190 0 0 0.15 0.15 {}
-N 780 2050 780 2020 {lab=vdd}
-C {devices/lab_pin.sym} 780 2020 0 0 {name=l70 sig_type=std_logic lab=vdd}
-N 780 2080 810 2080 {lab=vdd}
-C {devices/lab_pin.sym} 810 2080 0 0 {name=l71 sig_type=std_logic lab=vdd}
+N 780 2050 780 2020 {lab=gate_rail}
+C {devices/lab_pin.sym} 780 2020 0 0 {name=l70 sig_type=std_logic lab=gate_rail}
+N 780 2080 810 2080 {lab=gate_rail}
+C {devices/lab_pin.sym} 810 2080 0 0 {name=l71 sig_type=std_logic lab=gate_rail}
 N 780 2210 780 2240 {lab=vss}
 C {devices/lab_pin.sym} 780 2240 0 0 {name=l72 sig_type=std_logic lab=vss}
 N 780 2180 810 2180 {lab=vss}
@@ -347,10 +347,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1460 2080 0 0 {name=M31 W=1 L=1 nf=1 mult=1 ad="'
 T {as M11} 1510 2090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2180 0 0 {name=M32 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="as M12"}
 T {as M12} 1510 2190 0 0 0.15 0.15 {}
-N 1480 2050 1480 2020 {lab=vdd}
-C {devices/lab_pin.sym} 1480 2020 0 0 {name=l92 sig_type=std_logic lab=vdd}
-N 1480 2080 1510 2080 {lab=vdd}
-C {devices/lab_pin.sym} 1510 2080 0 0 {name=l93 sig_type=std_logic lab=vdd}
+N 1480 2050 1480 2020 {lab=gate_rail}
+C {devices/lab_pin.sym} 1480 2020 0 0 {name=l92 sig_type=std_logic lab=gate_rail}
+N 1480 2080 1510 2080 {lab=gate_rail}
+C {devices/lab_pin.sym} 1510 2080 0 0 {name=l93 sig_type=std_logic lab=gate_rail}
 N 1480 2210 1480 2240 {lab=vss}
 C {devices/lab_pin.sym} 1480 2240 0 0 {name=l94 sig_type=std_logic lab=vss}
 N 1480 2180 1510 2180 {lab=vss}
@@ -418,10 +418,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 2160 2080 0 0 {name=M41 W=1 L=1 nf=1 mult=1 ad="'
 T {as M11} 2210 2090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 2180 0 0 {name=M42 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="as M12"}
 T {as M12} 2210 2190 0 0 0.15 0.15 {}
-N 2180 2050 2180 2020 {lab=vdd}
-C {devices/lab_pin.sym} 2180 2020 0 0 {name=l114 sig_type=std_logic lab=vdd}
-N 2180 2080 2210 2080 {lab=vdd}
-C {devices/lab_pin.sym} 2210 2080 0 0 {name=l115 sig_type=std_logic lab=vdd}
+N 2180 2050 2180 2020 {lab=gate_rail}
+C {devices/lab_pin.sym} 2180 2020 0 0 {name=l114 sig_type=std_logic lab=gate_rail}
+N 2180 2080 2210 2080 {lab=gate_rail}
+C {devices/lab_pin.sym} 2210 2080 0 0 {name=l115 sig_type=std_logic lab=gate_rail}
 N 2180 2210 2180 2240 {lab=vss}
 C {devices/lab_pin.sym} 2180 2240 0 0 {name=l116 sig_type=std_logic lab=vss}
 N 2180 2180 2210 2180 {lab=vss}
@@ -502,3 +502,36 @@ C {devices/lab_pin.sym} 2680 1670 0 0 {name=lw3Bp sig_type=std_logic lab=nb3}
 N 2680 1750 2680 1770 {lab=vss}
 C {devices/lab_pin.sym} 2680 1770 0 0 {name=lw3Bm sig_type=std_logic lab=vss}
 T {8 units of CW0A} 2640 1810 0 0 0.15 0.15 {}
+T {GATE RAIL} 2800 1960 0 0 0.3 0.3 {}
+T {The on gates sit at gate_rail, 0.87 of vdd while enabled, as in the VCO bank: the on plates dip below vss with the LO's common-mode ripple.} 2800 1990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2860 2080 0 0 {name=R2 W=0.35 L=12 model=res_high_po spiceprefix=X mult=3 comment="3 in parallel, 3.8 kOhm, as R1 of the VCO bank"}
+T {3 in parallel, 3.8 kOhm, as R1 of the VCO bank} 2880 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2860 2200 0 0 {name=R3 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1 comment="23 kOhm: rail at 0.87 of vdd, as R2 of the VCO bank"}
+T {23 kOhm: rail at 0.87 of vdd, as R2 of the VCO bank} 2880 2180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 2300 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=1 L=0.5: opens the divider when disabled"}
+T {W=1 L=0.5: opens the divider when disabled} 2890 2310 0 0 0.15 0.15 {}
+N 2860 2050 2860 2020 {lab=vdd}
+C {devices/lab_pin.sym} 2860 2020 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2840 2080 0 0 {name=l128 sig_type=std_logic lab=vss}
+N 2860 2110 2860 2140 {lab=gate_rail}
+N 2860 2140 2860 2170 {lab=gate_rail}
+N 2860 2140 2800 2140 {lab=gate_rail}
+C {devices/lab_pin.sym} 2800 2140 0 0 {name=l129 sig_type=std_logic lab=gate_rail}
+C {devices/lab_pin.sym} 2840 2200 0 0 {name=l130 sig_type=std_logic lab=vss}
+N 2860 2230 2860 2270 {lab=net1}
+N 2820 2300 2790 2300 {lab=en}
+C {devices/lab_pin.sym} 2790 2300 0 0 {name=l131 sig_type=std_logic lab=en}
+N 2860 2330 2860 2360 {lab=vss}
+C {devices/lab_pin.sym} 2860 2360 0 0 {name=l132 sig_type=std_logic lab=vss}
+N 2860 2300 2890 2300 {lab=vss}
+C {devices/lab_pin.sym} 2890 2300 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3540 2080 0 0 {name=M60 W=5 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=L=5: 0.2 pF on gate_rail, as M9 of the VCO bank"}
+T {W=L=5: 0.2 pF on gate_rail, as M9 of the VCO bank} 3590 2090 0 0 0.15 0.15 {}
+N 3520 2080 3490 2080 {lab=gate_rail}
+C {devices/lab_pin.sym} 3490 2080 0 0 {name=l134 sig_type=std_logic lab=gate_rail}
+N 3560 2050 3560 2020 {lab=vss}
+C {devices/lab_pin.sym} 3560 2020 0 0 {name=l135 sig_type=std_logic lab=vss}
+N 3560 2110 3560 2140 {lab=vss}
+C {devices/lab_pin.sym} 3560 2140 0 0 {name=l136 sig_type=std_logic lab=vss}
+N 3560 2080 3590 2080 {lab=vss}
+C {devices/lab_pin.sym} 3590 2080 0 0 {name=l137 sig_type=std_logic lab=vss}

@@ -29,9 +29,11 @@ T {W=20 low Vt: a standard pair
 reads 90 kohm at mid-rail,
 slow} 340 240 0 0 0.15 0.15 {}
 T {REPLICA OF THE VARACTOR STEP} 0 400 0 0 0.3 0.3 {}
-T {About 57 uA at tt while the search counts, so vctl settles with a 10 ns time constant.} 0 490 0 0 0.2 0.2 {}
+T {About 48 uA at tt while the search counts, so vctl settles with a 12 ns time constant.} 0 490 0 0 0.2 0.2 {}
 T {The held level follows the C-V step of the varactor, which moves with the pfet threshold,} 0 440 0 0 0.2 0.2 {}
-T {so that the search counts within 45 to 55% of the fine-tune span at every corner.} 0 465 0 0 0.2 0.2 {}
+T {so that the search counts near the middle of the fine-tune span.} 0 465 0 0 0.2 0.2 {}
+T {The step sits at a gate-to-well voltage that VDD does not move, so the ideal level follows VDD almost one for one.} 0 515 0 0 0.2 0.2 {}
+T {A mix of VDD and a diode cannot do that without a reference, so at 85 C and 1.62 V the level sits above mid-span.} 0 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M3 W=24 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=24: on only while the search counts, 5 mV drop at 75 uA"}
 T {W=24: on only while the search
 counts, 5 mV drop at 75 uA} 40 640 0 0 0.15 0.15 {}
@@ -46,27 +48,28 @@ C {devices/lab_pin.sym} 320 570 2 0 {name=l13 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 320 630 2 0 {name=l15 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 320 600 2 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 600 0 0 {name=R1 L=13.5 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=13.5: 15 kohm, sets the vdd share"}
-T {L=13.5: 15 kohm, sets the vdd
-share} 620 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 600 0 0 {name=R1 L=16.5 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=16.5: sets the vdd share, fitted with R2 and R3 over the corners"}
+T {L=16.5: sets the vdd share, fitted
+with R2 and R3 over the corners} 620 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 600 570 2 0 {name=l17 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 600 630 2 0 {name=l18 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=R3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=20: 21 kohm to vss"}
-T {L=20: 21 kohm to vss} 920 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=R3 L=25 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=25: sets the level at tt with R1"}
+T {L=25: sets the level at tt with R1} 920 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 900 570 2 0 {name=l20 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 900 630 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=R2 L=10.7 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=10.7: 11 kohm, sets the pfet share"}
-T {L=10.7: 11 kohm, sets the pfet
-share} 1220 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=R2 L=15 model=res_high_po_0p35 spiceprefix=X mult=1 comment="L=15: sets the pfet share"}
+T {L=15: sets the pfet share} 1220 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 570 2 0 {name=l23 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 1200 630 2 0 {name=l24 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M7 W=15 L=0.18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=15 nf=3 L=0.18: varactor fingers, diode with its well on its source"}
-T {W=15 nf=3 L=0.18: varactor
-fingers, diode with its well
-on its source} 1540 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M7 W=60 L=0.18 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=60 nf=12 L=0.18: varactor fingers with the well on the source, wide to sit near weak inversion, where Vsg falls faster when hot"}
+T {W=60 nf=12 L=0.18: varactor
+fingers with the well on the
+source, wide to sit near weak
+inversion, where Vsg falls
+faster when hot} 1540 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 570 2 0 {name=l26 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 630 2 0 {name=l28 sig_type=std_logic lab=vss}

@@ -144,15 +144,15 @@ N 1040 890 1040 910 {}
 N 1040 910 1040 930 {}
 N 1040 910 1120 910 {}
 C {devices/lab_pin.sym} 1120 910 0 1 {name=l28 lab=r0}
-C {devices/lab_pin.sym} 840 830 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 840 860 0 1 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 840 830 0 1 {name=l29 lab=gate_rail}
+C {devices/lab_pin.sym} 840 860 0 1 {name=l30 lab=gate_rail}
 C {devices/lab_pin.sym} 1040 830 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1040 860 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 840 990 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 840 960 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1040 990 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1040 960 0 1 {name=l36 lab=vss}
-T {M11: pfet W=1 L=1, low leakage} 760 1010 0 0 0.15 0.15 {}
+T {M11: pfet W=1 L=1, low leakage, on gate_rail} 760 1010 0 0 0.15 0.15 {}
 T {M12, M14: nfet W=1 L=0.5, static} 760 1030 0 0 0.15 0.15 {}
 T {M13: nfet pull-up W=1 L=0.5, plates at vdd - Vt} 760 1050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C20[1:0] W=4.6 L=4.6 MF=1 model=cap_mim_m3_1 spiceprefix=X comment="one unit each, as C10"}
@@ -201,15 +201,15 @@ N 1540 890 1540 910 {}
 N 1540 910 1540 930 {}
 N 1540 910 1620 910 {}
 C {devices/lab_pin.sym} 1620 910 0 1 {name=l47 lab=r1}
-C {devices/lab_pin.sym} 1340 830 0 1 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 1340 860 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1340 830 0 1 {name=l48 lab=gate_rail}
+C {devices/lab_pin.sym} 1340 860 0 1 {name=l49 lab=gate_rail}
 C {devices/lab_pin.sym} 1540 830 0 1 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1540 860 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1340 990 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1340 960 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1540 990 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1540 960 0 1 {name=l55 lab=vss}
-T {M21: pfet W=1 L=1, low leakage} 1260 1010 0 0 0.15 0.15 {}
+T {M21: pfet W=1 L=1, low leakage, on gate_rail} 1260 1010 0 0 0.15 0.15 {}
 T {M22, M24: nfet W=1 L=0.5, static} 1260 1030 0 0 0.15 0.15 {}
 T {M23: nfet pull-up W=1 L=0.5, plates at vdd - Vt} 1260 1050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C30[3:0] W=4.6 L=4.6 MF=1 model=cap_mim_m3_1 spiceprefix=X comment="one unit each, as C10"}
@@ -258,15 +258,15 @@ N 2040 890 2040 910 {}
 N 2040 910 2040 930 {}
 N 2040 910 2120 910 {}
 C {devices/lab_pin.sym} 2120 910 0 1 {name=l66 lab=r2}
-C {devices/lab_pin.sym} 1840 830 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1840 860 0 1 {name=l68 lab=vdd}
+C {devices/lab_pin.sym} 1840 830 0 1 {name=l67 lab=gate_rail}
+C {devices/lab_pin.sym} 1840 860 0 1 {name=l68 lab=gate_rail}
 C {devices/lab_pin.sym} 2040 830 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 2040 860 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1840 990 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1840 960 0 1 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 2040 990 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 2040 960 0 1 {name=l74 lab=vss}
-T {M31: pfet W=1 L=1, low leakage} 1760 1010 0 0 0.15 0.15 {}
+T {M31: pfet W=1 L=1, low leakage, on gate_rail} 1760 1010 0 0 0.15 0.15 {}
 T {M32, M34: nfet W=1 L=0.5, static} 1760 1030 0 0 0.15 0.15 {}
 T {M33: nfet pull-up W=1 L=0.5, plates at vdd - Vt} 1760 1050 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 200 0 0 {name=C40[7:0] W=4.6 L=4.6 MF=1 model=cap_mim_m3_1 spiceprefix=X comment="one unit each, as C10"}
@@ -315,14 +315,41 @@ N 2540 890 2540 910 {}
 N 2540 910 2540 930 {}
 N 2540 910 2620 910 {}
 C {devices/lab_pin.sym} 2620 910 0 1 {name=l85 lab=r3}
-C {devices/lab_pin.sym} 2340 830 0 1 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 2340 860 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 2340 830 0 1 {name=l86 lab=gate_rail}
+C {devices/lab_pin.sym} 2340 860 0 1 {name=l87 lab=gate_rail}
 C {devices/lab_pin.sym} 2540 830 0 1 {name=l88 lab=vdd}
 C {devices/lab_pin.sym} 2540 860 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2340 990 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 2340 960 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2540 990 0 1 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 2540 960 0 1 {name=l93 lab=vss}
-T {M41: pfet W=1 L=1, low leakage} 2260 1010 0 0 0.15 0.15 {}
+T {M41: pfet W=1 L=1, low leakage, on gate_rail} 2260 1010 0 0 0.15 0.15 {}
 T {M42, M44: nfet W=1 L=0.5, static} 2260 1030 0 0 0.15 0.15 {}
 T {M43: nfet pull-up W=1 L=0.5, plates at vdd - Vt} 2260 1050 0 0 0.15 0.15 {}
+T {GATE RAIL} 2760 620 0 0 0.3 0.3 {}
+T {The inverters drive the on gates to gate_rail, 0.87 of vdd (1.72 V at fast) while enabled. An on switch's plates} 2760 650 0 0 0.15 0.15 {}
+T {dip below vss with the tank's ripple and a gate kicks up when its bit turns off, so a gate at vdd saw 2.13 V at fast.} 2760 665 0 0 0.15 0.15 {}
+T {When disabled M8 opens and gate_rail rests at vdd with no current. M9 holds the rail while the inverters switch.} 2760 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2840 780 2 0 {name=R1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=3 comment="3 segments in parallel, 3.8 kOhm: rail time constant about 2 ns"}
+C {sky130_fd_pr/res_high_po.sym} 2840 900 2 0 {name=R2 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1 comment="2 segments in series, 23 kOhm: rail at 0.87 of vdd, 68 uA at fast"}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 1000 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=1 L=0.5: opens the divider when disabled, low leak"}
+C {devices/lab_pin.sym} 2840 750 0 1 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 2860 780 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 2860 900 0 1 {name=l96 lab=vss}
+N 2840 810 2840 840 {}
+N 2840 840 2840 870 {}
+N 2840 840 2920 840 {}
+C {devices/lab_pin.sym} 2920 840 0 1 {name=l97 lab=gate_rail}
+N 2840 930 2840 970 {}
+C {devices/lab_pin.sym} 2800 1000 0 0 {name=l98 lab=en}
+C {devices/lab_pin.sym} 2840 1030 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 2840 1000 0 1 {name=l100 lab=vss}
+T {R1: 3 plate segments in parallel, 3.8 kOhm, rail time constant about 2 ns} 2960 760 0 0 0.15 0.15 {}
+T {R2: 2 segments in series, 23 kOhm, rail at 0.87 of vdd, 68 uA at fast} 2960 880 0 0 0.15 0.15 {}
+T {M8: W=1 L=0.5, opens the divider when disabled} 2960 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 780 0 0 {name=M9 W=5 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="W=L=5: 0.2 pF, holds gate_rail within 0.1 V when three inverters switch"}
+C {devices/lab_pin.sym} 3680 780 0 0 {name=l101 lab=gate_rail}
+C {devices/lab_pin.sym} 3720 750 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 3720 780 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 3720 810 0 1 {name=l104 lab=vss}
+T {M9: nfet W=L=5 gate capacitor, 0.2 pF on gate_rail} 3760 760 0 0 0.15 0.15 {}
