@@ -138,10 +138,11 @@ of the plan revised after it.
      - Gate oxides over the supply maximum: the ILFD's MOS capacitors saw 2.4
        to 2.6 V and the VCO's NMOS capacitors up to 2.34 V at the fast corner.
      - medium
-     - The fixed MOS capacitors of both tanks are thick-oxide devices, and
-       the VCO's off bank plates rest at VDD - Vt instead of VDD. The pair,
-       the varactor and its copy keep thin oxide where the tank forces the
-       peak, stated as exceptions in the README.
+     - The fixed MOS capacitors of both tanks are thick-oxide devices, the
+       VCO's off bank plates rest at VDD - Vt instead of VDD, and the bank
+       switch gates of both tanks are driven from a rail at 0.87 of VDD. The
+       pair, the varactor and its copy keep thin oxide where the tank forces
+       the peak, stated as exceptions in the README.
      - lockrange and wake at the fast corner print the peaks.
    * - R15
      - The fine tune was off centre: f at VDD/2 sat at 43% of the span at
@@ -154,9 +155,10 @@ of the plan revised after it.
      - The slow-corner lockrange read 103 to 113 ppm at code 0 while the
        phase could still be settling.
      - medium
-     - The lockrange cases were re-timed (95 ns of start-up, 24 ns a
-       fine-tune step, 36 ns a band step), and the slow phase tracks show
-       each case settled in its window.
+     - The lockrange cases were re-timed (24 ns a fine-tune step, 36 ns a
+       band step, and 40 ns for the first case from the enabled operating
+       point), and the slow phase tracks show each case settled in its
+       window.
      - lockrange at the slow corner; the phase tracks in doc/.
    * - R17
      - The leaf schematics were grids of devices with net labels and no
@@ -183,9 +185,12 @@ of the plan revised after it.
      - A divider ratio cannot hold the fine-tune centre within 45 to 55% at
        every corner.
      - high
-     - The held level comes from a replica in tune_hold that mixes about 0.39
-       of VDD with 0.30 of the Vsg of a varactor-like pfet diode, because the
-       varactor's step sits near the same 0.93 to 0.97 V at every corner.
+     - The held level comes from a replica in tune_hold that mixes a share
+       of VDD with the Vsg of a wide varactor-like pfet diode, and sits at 48
+       to 50% of the span at tt, slow and fast. At 85 C and 1.62 V it sits at
+       58% (ss) and 63% (ff), because the varactor's step follows VDD almost
+       one for one, which a mix of VDD and diodes cannot copy; that case
+       stands in signoff/pending.
      - coverage prints held_pos7_pct and held_pos8_pct at every corner.
    * - R21
      - A 1.95 V peak budget failed by construction at 1.98 V, and the wake
@@ -199,7 +204,8 @@ of the plan revised after it.
    * - R22
      - The CI budget was taken from bench times measured beside other jobs.
      - medium
-     - Not met yet. The extracted core's fingers are merged before
-       simulation, but the whole CI still takes about 263 CPU minutes,
-       mostly lockrange and wake; it stands in signoff/pending.
-     - the CPU table and the CI time in the README; no quiet run was taken.
+     - The extracted core's fingers are merged before simulation, the
+       benches use ngspice's KLU solver, the tank noise holds each value for
+       40 ps, and lockrange starts enabled from its operating point. The
+       benches now take about 124 CPU minutes, timed two at a time.
+     - the CPU table and the CI time in the README.

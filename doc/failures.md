@@ -25,6 +25,9 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - The mid-supply point was 9.8 mV low because of the drop across the series switches. The lower divider resistor was lengthened to L = 43 against 42.
 
+- At 85 C and 1.62 V the held level sat at 60% (ss) and 65% (ff) of the fine-tune span. The varactor's step sits at a gate-to-well voltage that VDD does not move, so the ideal level follows VDD at 0.8 to 1.0 V per volt, and the replica had been fitted at tt, slow and fast only, where low supply always comes with slow devices. A wider replica diode (W = 60) and longer resistors bring those crossings to 57.6% and 62.8%. A full fix needs a fixed offset of about 1.3 V below VDD, which a mix of VDD and diodes cannot make.
+- Replicas judged on linear fits of diode voltages at a fixed current density predicted 4 to 7% worst error, and the circuits gave 13 to 17%, because the diode currents move with the corner. Replicas are now compared as whole circuits over every corner in one batched DC deck.
+
 ## Buffer and ILFD
 
 - The lock range fell short of the plan. The plan's (w0/2Q)(4/pi)(Iinj/Iosc) overstates tail injection by about two, because the pair mixes the 2f tail current down as I2/(2 I0). With an injected-to-tail ratio of 0.9 to 1.0 the first cut reaches about +/-2.5%, not +/-3.8%. A smaller DC tail device, 400 Ohm buffer loads and a W = 45 injection device helped. Biasing the injection gate lower (class C) slowed start-up too much and was taken out. This stays open: the divider loses lock at the fast corner.
@@ -57,6 +60,10 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - Magic counts metal 4 over a MIM's bottom plate as wiring even inside capm, which added 22.5 fF across C1. The top contacts cover half of each plate, which halves the effect.
 - The first drawn core lost 4% of f_max at slow (5.096 to 4.886 GHz) and shrank the coarse range at tt from 17.2 to 13.9%. Each bit's plate nets ran across the common-centroid array and carried 21 to 72 fF, in series with the off units. Every unit now has its own plates, switch and plate resistors (2.4 to 3.4 fF a plate), the bank unit went to 4.6 um and the fixed MIM became two mirrored halves of 9.75 um. f_max at slow is 5.104 GHz on the extracted core.
 - The layout still drew the bias-line pull-ups as pfets after the schematic moved to nfet followers, and LVS failed. The script draws the nfets now.
+- An on bank switch saw 2.13 V (VCO) and 2.19 V (ILFD) from gate to plate at fast, over the 1.98 V supply maximum. The worst case was not the steady tank ripple but the moment a bit turns off, when its b edge kicks its gate about 0.14 V above the supply as its plates swing below vss. The bank inverters now run from a gate rail at 0.87 of VDD, made by a resistor divider that opens in power-down, and the peaks are 1.86 V and 1.91 V.
+- The gate rail shorted to vdd in the first layout, because a resistor's head metal overlapped the rail passing over it. LVS caught it, and the heads sit 1.5 um below the rail now.
+- The first gate-rail divider (24 k and 180 k) was too weak. When three inverters switched at once their pfet charge kicked the rail to 2.43 V (VCO) and 2.68 V (ILFD), and the on gates settled with a 14 ns time constant that stretched the wake's lock at fast from 21.1 to 29.2 ns. A 3.8 k and 23 k divider with a 0.2 pF rail capacitor holds the rail under 1.81 V.
+- The rail capacitor, drawn at first with the generator's default gate contacts and guard ring, shorted the gate rail to vss. It has its top gate contact alone and no guard ring now.
 - A stale GDS was checked once without notice, because Magic keeps the old file after a script error. The Makefile deletes the GDS first and checks that a new one was written.
 - Benches ran two to five times slower on the extracted core, because Magic writes every finger as a device (184 MOS devices in the core). scripts/merge_fingers.py merges the fingers of each device into one instance with m and drops shorted dummies, which keeps every wiring capacitor and halves the run time.
 
@@ -78,7 +85,9 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 ## Benches on the extracted core
 
 - A 4 ps step in the wake bench, tried to save CPU time, moved the divide error by tens of ppm and read 114.7 ppm at slow and band 15 in a clean-clone CI run. The wake bench is back at 2 ps.
-- The whole CI takes about 263 CPU minutes on the extracted core, over the 150 budgeted. It stands in signoff/pending.
+- The whole CI took about 263 CPU minutes on the extracted core, over the 150 budgeted. The benches now use ngspice's KLU solver, the tank noise holds each value for 40 ps instead of 10 ps (each value is a breakpoint), and lockrange starts enabled from its operating point, so the benches take about 124 CPU minutes.
+- The budget had been taken from runs beside up to five other simulations, which read up to 1.6 times the time of the same run with one other beside it. The CPU table is now taken two benches at a time.
+- The noise bench failed once KLU was set for every bench, because ngspice's KLU has no .noise analysis. That bench asks for the default solver again.
 
 ## Power-down
 
