@@ -4,7 +4,7 @@
 * sigma = sqrt(S/(2 Ts)) / sinc(f0 Ts) gives each tank its density S at its own frequency f0.
 * VCO: S = 2.55e-22 A^2/Hz (.noise, code 0, vctl 0.2 V, tt), f0 = 4.9 GHz, sinc = 0.938.
 * ILFD: S = 9.7e-23 A^2/Hz (.noise, code 0, tt), f0 = 2.45 GHz, sinc = 0.984.
-* Every value is a breakpoint of the transient: 40 ps takes a third less CPU time than 10 ps
-* and still places the Nyquist frequency, 12.5 GHz, well above the VCO.
+* Every value is a breakpoint of the transient: 40 ps took about a fifth less CPU time than
+* 10 ps in lockrange and wake, and still places the Nyquist frequency, 12.5 GHz, well above the VCO.
 .param noise_step=40p
 .param vco_noise_sigma=1.90u ilfd_noise_sigma=1.12u

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -71,3 +72,13 @@ def test_missing_and_garbled_records_fail(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time vco lo\n" + "0 1 nan\n" * 300)
     assert run(garbled, tmp_path / "b.png")[0] == 1
+
+
+def test_cases_follow_the_bench():
+    deck = (ROOT / "bench" / "lockrange.sp").read_text()
+    windows = [float(value) for _, value in sorted(re.findall(r"let start\[(\d)\] = ([\d.]+)n", deck))]
+    assert windows == [window for _, _, window in plot_lockrange.CASES]
+    sources = [line for line in deck.splitlines() if line.startswith(("vb", "vctl", "+"))]
+    steps = {float(value) for line in sources for value in re.findall(r"([\d.]+)n\b", line)}
+    for name, start, _ in plot_lockrange.CASES[1:]:
+        assert start in steps, name

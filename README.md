@@ -129,7 +129,6 @@ The lockrange bench's phase tracks at the slow corner, from the nominal slow run
 
 Every block works at every crossing: start-up at most 11.9 ns (25 ns), coverage from at most 4.697 GHz to at least 5.102 GHz, overlap at least 69.5% (30%), lockrange at most 39.8 ppm (100 ppm), power-down at most 0.82 uA (5 uA), and the macro wakes and locks within 22.8 ns with at most 76.2 ppm of divide error (100 ppm). The 76.2 ppm at ff, 85 C, 1.98 V with R and C high is clk_count's error over the settled part of the record, while the LO's phase still drifts slowly against the VCO (about 24 ppm over the last 8 ns). One planned target is missed: at 85 C and 1.62 V the level that tune_hold holds sits at 57.5% (ss) and 62.7% (ff) of the fine-tune span, outside the 45 to 55% that the search margin was planned on. The varactor's step follows VDD almost one for one there, which a mix of VDD and diodes cannot copy without a reference. It stands in `signoff/pending` until the model's search_margin judges it.
 
-
 ### Power-down
 
 The power-down split below was measured at the fast corner (1.98 V, 85 C) with one supply source per block, enable low and clk_ref running, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized. It was not measured again by block. The powerdown bench's figure for the whole macro on the final design, 0.820 uA, is in the results table and equals the sum below.
@@ -195,7 +194,7 @@ Each is a patch in tests/faults/ applied to a copy of the project, whose first l
 
 ## CPU time
 
-Single-thread CPU time of one run of each bench, taken on 2026-12-21 with `/usr/bin/time` around `signoff sim ... -j 1` on this 8-core machine, two benches at a time and nothing else running except one more wake run during the first seven minutes.
+Single-thread CPU time of one run of each bench, taken on 2026-12-21 with `/usr/bin/time` around `signoff sim ... -j 1` on this 8-core machine, two benches at a time and nothing else running except one more wake run during the first five minutes.
 
 | Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
 |---|---|---|---|---|

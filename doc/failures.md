@@ -25,7 +25,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - The mid-supply point was 9.8 mV low because of the drop across the series switches. The lower divider resistor was lengthened to L = 43 against 42.
 
-- At 85 C and 1.62 V the held level sat at 60% (ss) and 65% (ff) of the fine-tune span. The varactor's step sits at a gate-to-well voltage that VDD does not move, so the ideal level follows VDD at 0.8 to 1.0 V per volt, and the replica had been fitted at tt, slow and fast only, where low supply always comes with slow devices. A wider replica diode (W = 60) and longer resistors bring those crossings to 57.6% and 62.8%. A full fix needs a fixed offset of about 1.3 V below VDD, which a mix of VDD and diodes cannot make.
+- At 85 C and 1.62 V the held level sat at 60% (ss) and 65% (ff) of the fine-tune span. The varactor's step sits at a gate-to-well voltage that VDD does not move, so the ideal level follows VDD at 0.8 to 1.0 V per volt, and the replica had been fitted at tt, slow and fast only, where low supply always comes with slow devices. A wider replica diode (W = 60) and longer resistors bring those crossings to 57.5% and 62.7%. A full fix needs a fixed offset of about 1.3 V below VDD, which a mix of VDD and diodes cannot make.
 - Replicas judged on linear fits of diode voltages at a fixed current density predicted 4 to 7% worst error, and the circuits gave 13 to 17%, because the diode currents move with the corner. Replicas are now compared as whole circuits over every corner in one batched DC deck.
 
 ## Buffer and ILFD
