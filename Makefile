@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic layout layout-plot wake plots crossings lockedges test test-scripts signoff clean
+.PHONY: all netlists logic model flow layout layout-plot wake plots crossings lockedges calibrate test test-scripts signoff clean
 
 all: netlists logic layout
 
@@ -42,6 +42,29 @@ $(BUILD)/logic/ocalock_ctrl.cdl: scripts/cdl.tcl $(BUILD)/logic/ocalock_ctrl.v
 $(BUILD)/logic/ocalock_ctrl.spice: scripts/cdl2spice.py $(BUILD)/logic/ocalock_ctrl.cdl
 	$(PYTHON) scripts/cdl2spice.py $(BUILD)/logic/ocalock_ctrl.cdl $@
 
+# MODEL
+MODEL_SOURCES := model/ocalock_model.sv model/ocalock_analog.sv
+
+model: $(BUILD)/model/ocalock_model.vvp
+
+$(BUILD)/model/ocalock_model.vvp: $(MODEL_SOURCES) $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# LOGIC FLOW
+# ORFS does not rebuild when its configuration changes, so any change of an
+# input starts the flow again from an empty folder.
+FLOW_INPUTS := flow/run.sh flow/config.mk flow/constraint.sdc flow/final_exit.tcl $(RTL)
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/ocalock_ctrl/base
+
+flow: $(BUILD)/flow/done
+
+$(BUILD)/flow/done: $(FLOW_INPUTS)
+	rm -rf $(BUILD)/flow
+	flow/run.sh
+	@test -s $(FLOW_RESULTS)/6_final.odb -a -s $(FLOW_RESULTS)/6_final.spef || { echo "the flow wrote no routed design"; exit 1; }
+	touch $@
+
 # LAYOUT
 # Magic goes on after a script error, so the rule checks for the GDS it should have written.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -72,7 +95,7 @@ wake: all
 # The wake plot is drawn from the record that make wake leaves behind.
 WAKE_RECORD := $(BUILD)/signoff/ocalock.sim.wake/spec/wake/tt_band_8.0/wake.txt
 
-plots: doc/wake_tt_band8.png doc/lockrange_slow.png
+plots: doc/wake_tt_band8.png doc/lockrange_slow.png doc/lockedges.png doc/tuning_tt.png doc/tuning_slow.png doc/tuning_fast.png
 
 doc/wake_tt_band8.png: scripts/plot_wake.py scripts/lockmeas.py
 	test -f $(WAKE_RECORD) || $(MAKE) wake
@@ -85,6 +108,18 @@ doc/lockrange_slow.png: scripts/plot_lockrange.py scripts/lockmeas.py
 	test -f $(LOCKRANGE_RECORD) || signoff sim signoff/ocalock.toml lockrange --corner slow --samples 0
 	$(PYTHON) scripts/plot_lockrange.py $(LOCKRANGE_RECORD) $@
 
+# The tuning plots are drawn from the curves that the model bench writes at each corner.
+TUNING_RECORD = $(BUILD)/signoff/ocalock.sim.model/spec/model/$*/tuning_$*.csv
+
+doc/tuning_%.png: scripts/plot_tuning.py
+	test -f $(TUNING_RECORD) || signoff sim signoff/ocalock.toml model --corner $* --samples 0
+	$(PYTHON) scripts/plot_tuning.py $(TUNING_RECORD) $@ --title "model tuning curves, $*"
+
+# The lock-edge plot is drawn from the table that make lockedges leaves behind.
+doc/lockedges.png: scripts/plot_lockedges.py
+	test -f $(BUILD)/lockedges/table.md || $(MAKE) lockedges
+	$(PYTHON) scripts/plot_lockedges.py $(BUILD)/lockedges/table.md $@
+
 # CROSSED CORNERS
 # Outside CI: each block's shortest bench once at the crossings of bench/crossings.toml.
 crossings: all
@@ -94,6 +129,12 @@ crossings: all
 # Outside CI: how far past each fine-tune end the divider still holds, codes 0, 8 and 15 at each corner.
 lockedges: all
 	$(PYTHON) scripts/lockedges.py -j 4
+
+# TRANSISTOR CALIBRATION
+# Outside CI: one band search of the whole macro at typical, target 2440 MHz,
+# about 13.5 us of record and several CPU hours.
+calibrate: all
+	signoff sim bench/calibrate.toml calibrate --corner tt --samples 0 --out $(BUILD)/calibrate/run -j 1
 
 # CHECKS
 test-scripts:

@@ -1,5 +1,5 @@
 * Supply, inputs and loads of the whole macro, shared by its benches.
-* Parameters: t_en (enable edge; past the record end for power-down), band, vtune_level.
+* Parameters: t_en (enable edge; past the record end for power-down), band, override, vtune_level.
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -23,7 +23,7 @@ vclk clk_drive 0 pulse(0 {vdd} 4n 200p 200p 15.425n 31.25n)
 rclk clk_drive clk_ref 200
 vrst rst_drive 0 {vdd}
 rrst rst_drive rst_n 1k
-vovr ovr_drive 0 {vdd}
+vovr ovr_drive 0 {vdd*override}
 rovr ovr_drive band_ovr_en 1k
 vband3 band3_drive 0 {vdd*floor(band/8)}
 vband2 band2_drive 0 {vdd*(floor(band/4)-2*floor(band/8))}

@@ -8,12 +8,14 @@ xctrl vdd 0 enable rst_n clk_ref clk_count band_ovr_en band_ovr_3 band_ovr_2 ban
 + analog_en analog_en_b band_3 band_2 band_1 band_0 tune_mid ready ocalock_ctrl
 
 * INPUTS
-* clk_count at 5.4 GHz / 16, the fastest the counter sees.
+* clk_count at 5.4 GHz / 16, the fastest the counter sees. It starts a few
+* cycles before the first count window opens (222.9 ns), because each of its
+* edges costs as much CPU time as the whole lead-in without it.
 venable enable_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 renable enable_drive enable 200
 vclk clk_drive 0 pulse(0 {vdd} 4n 200p 200p 15.425n 31.25n)
 rclk clk_drive clk_ref 200
-vcount count_drive 0 pulse(0 {vdd} 3n 50p 50p 1.3315n 2.963n)
+vcount count_drive 0 pulse(0 {vdd} 210n 50p 50p 1.3315n 2.963n)
 rcount count_drive clk_count 200
 vrst rst_n 0 {vdd}
 vovr band_ovr_en 0 0
@@ -48,11 +50,12 @@ cready ready 0 20f
 .control
 set num_threads=1
 save i(vsupply)
-tran 10p 200n
-* Whole reference cycles after the synchroniser has released.
-meas tran idd_avg avg i(vsupply) from=87.5n to=181.25n
+tran 10p 286n 0 100p
+* One whole reference cycle inside the first count window, which opens on the
+* 8th reference edge (222.9 ns). It holds about 10 clk_count cycles and the
+* reference-domain step of the search.
+meas tran idd_avg avg i(vsupply) from=254.1n to=285.35n
 let idd_logic_ma = -idd_avg*1e3
 echo "idd_logic_ma = $&idd_logic_ma"
-echo "note: the counter and search are not built yet; this is the current of the logic that exists"
 .endc
 .end

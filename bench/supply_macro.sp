@@ -8,6 +8,7 @@
 
 .param t_en=2n
 .param band=8
+.param override=1
 .param vtune_level={vdd/2}
 .include macro_inputs.spice
 .include macro_noise.spice

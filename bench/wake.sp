@@ -7,6 +7,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param t_en=2n
+.param override=1
 .param vtune_level={vdd/2}
 .include macro_inputs.spice
 .include macro_noise.spice

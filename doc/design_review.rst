@@ -24,31 +24,34 @@ of the plan revised after it.
      - Enable low holds every register of ocalock_ctrl in asynchronous reset,
        the reset is released through a two-flop synchroniser, ready is
        enable AND the override, and tune_hold's divider is switched off by the
-       analog enable.
-     - powerdown bench (fast corner, logic on kit-cell transistors); the logic
-       bench with two wakes is not built yet and is listed in signoff/pending.
+       analog enable. ready is also low until the band is set.
+     - powerdown bench (fast corner, logic on kit-cell transistors); logic
+       bench (two wakes with different targets, enable dropped inside a count
+       window) and its reset test.
    * - R2
      - Power-down with clk_ref running: the port, the clock gate and two
        free-running flops plus the leakage of about 500 gates gave 4.1 to
        6.5 uA against 5 uA.
      - high
      - clk_ref enters through an AND gate with the raw enable, so no flop
-       toggles in power-down; the logic is kept small.
-     - powerdown bench, fast corner.
+       toggles in power-down. The counter and search came to 64 registers and
+       about 480 gates, above the 50 and 300 planned, and the whole macro with
+       them draws 0.31 uA in power-down.
+     - powerdown bench, fast corner, the whole logic on kit-cell transistors.
    * - R3
      - At the slow corner the MIM units grow by 16% while the fine-tune span
        shrinks by up to 22%, so the search margin fell to 7.3% against 15%.
      - high
      - The fine-tune span is planned at three band steps or more at typical.
-     - coverage bench at each corner; search_margin of the model bench (not
-       built yet, listed in signoff/pending).
+     - coverage bench at each corner; search_margin of the model bench at
+       each corner, every target from 2400 to 2483 MHz.
    * - R4
      - The search counts at vctl = VDD/2, but the model was fitted only at the
        fine-tune ends.
      - high
-     - The model bench is to fit and compare 48 points, three tune voltages a
-       code.
-     - model bench, not built yet (listed in signoff/pending).
+     - The model bench fits codes 0, 1, 2, 4, 8 and 15 at three tune voltages
+       (0.2 V, the held level and VDD - 0.2 V) and compares all 48 points.
+     - model bench, model_agreement at each corner.
    * - R5
      - A 1 mV imbalance set at t = 0 dies away during bias settling, so start-up
        grew from solver round-off.
@@ -68,8 +71,10 @@ of the plan revised after it.
      - An 11-bit ripple counter misses 2.96 ns at the slow Liberty corner with
        the 5% derate.
      - medium
-     - The carry out of the low bits is to be registered one cycle early.
-     - flow bench, not built yet with the counter (listed in signoff/pending).
+     - The carry out of the low 4 bits is registered one cycle early. With the
+       kit's half-adder cells the routed counter still missed by 0.48 ns, so
+       the flow leaves the incrementers to ABC.
+     - flow bench, setup slack at the slow Liberty corner with the derate.
    * - R8
      - The supply bench with the whole logic on transistors would take 25 to
        45 CPU minutes.
@@ -87,8 +92,8 @@ of the plan revised after it.
      - vco_core is drawn, and its extracted netlist replaces the schematic in
        every macro bench, lockrange included. The model's 48 points are to
        use it too.
-     - coverage, startup, wake, lockrange, supply, powerdown and noise on the
-       extracted core; the model is not built yet (signoff/pending).
+     - coverage, startup, wake, lockrange, supply, powerdown, noise and the
+       model's 48 points on the extracted core.
    * - R10
      - A lock time taken from LO periods compared with two VCO periods needs a
        loose tolerance, so a divider free-running near f_VCO/2 reads as locked

@@ -51,6 +51,8 @@ module ocalock_ctrl (
   logic [16:0] target;         // 25 x lo_mhz
   logic [11:0] count_sum;
   logic [13:0] code0_count;    // 3 x count_above - count_below, two's complement
+  logic        code0_below;
+  logic [12:0] code0_value;
   logic [17:0] operand;
   logic        operand_le;
   logic        keep;
@@ -88,10 +90,11 @@ module ocalock_ctrl (
   assign target      = {lo_mhz, 4'b0} + {1'b0, lo_mhz, 3'b0} + {5'b0, lo_mhz};
   assign count_sum   = {1'b0, count_below} + {1'b0, count_above};
   assign code0_count = {2'b0, count_above, 1'b0} + {3'b0, count_above} - {3'b0, count_below};
+  assign {code0_below, code0_value} = code0_count;
 
   always_comb begin
     if (state != DECIDE)  operand = {1'b0, count, 6'b0};
-    else if (code == 4'd0) operand = code0_count[13] ? 18'd0 : {code0_count[12:0], 5'b0};
+    else if (code == 4'd0) operand = code0_below ? 18'd0 : {code0_value, 5'b0};
     else                   operand = {1'b0, count_sum, 5'b0};
   end
 

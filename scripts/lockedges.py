@@ -182,7 +182,9 @@ def main(argv=None):
                 print(f"lockedges: {case[0]} code {case[1]} {case[2]} {case[3]}: {error}", file=sys.stderr)
     if failed:
         return 1
-    print(format_table(margins(edges)))
+    table = format_table(margins(edges))
+    print(table)
+    (Path(args.out) / "table.md").write_text(table + "\n")
     return 0
 
 

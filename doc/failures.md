@@ -92,3 +92,16 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 ## Power-down
 
 - The bias pulled the iref pin to vss in power-down, so the bench's reference source sank 1.98 uA into the macro. A series switch now disconnects the pin from the diode, and the pin rests high.
+
+## Counter, search and model
+
+- The first synthesis of the counter and search came to about 700 cells, 163 of them buffers that `insbuf` put on nets that were only aliases of others. `opt_clean -purge` now runs before `insbuf`. A single comparator, shared between the trial, the nearer-code choice and the code-0 rule, brought the logic to about 540 cells.
+- In the stock flow the kit's half-adder cells made the counter's high bits a chain with 0.83 ns of clock-to-Q, and the routed setup slack at the slow Liberty corner was -0.48 ns. The flow leaves the incrementers to ABC, which gives +0.09 ns.
+- The first model-bench deck stepped the code through all 16 values in one transient, and its frequencies did not settle. A bank unit that turns on stays off for 7 to 10 ns while its plates drain through the bias resistors, and a bit-3 unit that turns off drifts by about 0.25% for more than 6 ns. The deck now starts each even code from its own operating point and only turns bit 0 off.
+- The powerdown bench had not finished after 30 CPU minutes once the whole counter and search were on kit-cell transistors, at its fixed 20 ps step. The step may now grow to 400 ps between clock edges, and 100 ps gave the same current to four digits.
+- Shortening the wake record from 80 to 66 ns, to save CPU time, raised clk_count's divide error at slow from 49.7 to 115.3 ppm at band 15 and from 27.8 to 102.4 ppm at band 0, because fewer counter edges remain after lock. The record stays at 80 ns.
+
+## Transistor calibration
+
+- The tank noise of the long calibration record was first written as PWL sources that end after 150 ns. ngspice searches a PWL source's points at every evaluation, and the run took about 3.5 CPU seconds for each ns. The bench now keeps the shared trrandom sources and silences them with `alter` once both oscillators run, which also removes their breakpoints.
+- The step was chosen from the VCO frequency of a wake at band 8 and tt: against 2 ps, 3 ps read 0.033% low, 4 ps 0.09% and 6 ps 0.24%. One count is about 0.1%, so the calibration runs at 3 ps.
