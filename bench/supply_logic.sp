@@ -50,7 +50,9 @@ cready ready 0 20f
 .control
 set num_threads=1
 save i(vsupply)
-tran 10p 286n 0 100p
+* The step may grow to 500 ps, which read 0.108 mA where 100 ps read 0.107 mA
+* in 40% less CPU time.
+tran 10p 286n 0 500p
 * One whole reference cycle inside the first count window, which opens on the
 * 8th reference edge (222.9 ns). It holds about 10 clk_count cycles and the
 * reference-domain step of the search.

@@ -34,11 +34,12 @@ CURVE_STEP_V = 0.02
 # No CI bench measures these, so they are typed in from the recorded runs of
 # commit 24ed65c in the README: lock_ns from the wake rows (worst band at the
 # corner), the ILFD lock range as the least of the divider lock-edge table at
-# the corner, the supply current of the supply row and the power-down current
-# of the powerdown row. bias_ns is vco_startup (real bias) less core_startup
-# (ideal bias current). The CML chain's free-running rate comes from the
-# design failures note. Where a figure was recorded at one corner only, that
-# figure stands for every corner.
+# the corner. The supply and power-down currents are those of the supply and
+# powerdown rows with the counter and search, from the clean-clone CI run of
+# commit 7171aa4 and the mended supply bench after it. bias_ns is
+# vco_startup (real bias) less core_startup (ideal bias current). The CML
+# chain's free-running rate comes from the design failures note. Where a
+# figure was recorded at one corner only, that figure stands for every corner.
 RECORDED = {
     "tt": {
         "bias_ns": 1.81,            # 9.05 - 7.24
@@ -62,8 +63,8 @@ RECORDED = {
 RECORDED_ANY_CORNER = {
     "ilfd_offset_pct": 0.0,         # the lock edges are counted from the locked ILFD's own offset
     "cml_free_ghz": 0.88,           # typical only
-    "idd_running_ma": 12.47,        # supply_current, typical only
-    "idd_powerdown_ua": 0.820,      # powerdown_current, fast only
+    "idd_running_ma": 12.58,        # supply_current, typical only
+    "idd_powerdown_ua": 0.315,      # powerdown_current, fast only
 }
 
 PARAMETER_ORDER = (

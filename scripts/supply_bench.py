@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PARTS = (("bench/supply_macro.sp", "idd_macro_ma"), ("bench/supply_logic.sp", "idd_logic_ma"))
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+SIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
+COSIM_FAILURES = ("mismatched XSPICE/co-simulator", "Unable to open input file")
 
 
 class BenchError(Exception):
@@ -46,6 +48,39 @@ def expand(path, environment, seen=()):
     return out
 
 
+def localise_cosim(lines, folder):
+    """Deck lines whose d_cosim files are linked into the run folder.
+
+    ngspice lower-cases the model card, so a path with capitals would name a
+    file that does not exist. Each file gets a lower-case link beside the deck.
+    """
+    out = []
+    count = 0
+    for line in lines:
+        def link(match):
+            nonlocal count
+            target = Path(match.group(1))
+            if not target.is_file():
+                raise BenchError(f"no co-simulation file {target}")
+            name = f"cosim{count}.vvp"
+            count += 1
+            path = Path(folder) / name
+            if path.is_symlink() or path.exists():
+                path.unlink()
+            path.symlink_to(target.resolve())
+            return f'sim_args=["./{name}"]'
+        out.append(SIM_ARGS.sub(link, line))
+    return out
+
+
+def cosim_failure(text):
+    """The first line of an ngspice log that shows the logic never ran, or None."""
+    for line in text.splitlines():
+        if any(sign in line for sign in COSIM_FAILURES):
+            return line.strip()
+    return None
+
+
 def figures_of(text):
     found = {}
     for line in text.splitlines():
@@ -56,7 +91,7 @@ def figures_of(text):
 
 
 def run_part(deck, figure, environment, folder):
-    lines = expand(ROOT / deck, environment)
+    lines = localise_cosim(expand(ROOT / deck, environment), folder)
     body = [lines[0], f".include {environment['SIGNOFF_HEADER']}",
             f".include {environment['SIGNOFF_NETLIST']}"] + lines[1:]
     name = Path(deck).stem
@@ -65,6 +100,9 @@ def run_part(deck, figure, environment, folder):
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
                             capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    failure = cosim_failure(result.stdout + result.stderr)
+    if failure:
+        raise BenchError(f"{deck}: the logic did not run ({failure}); see {name}.log")
     values = figures_of(result.stdout)
     if result.returncode != 0 or figure not in values:
         raise BenchError(f"{deck}: ngspice gave no {figure} (exit {result.returncode}); see {name}.log")

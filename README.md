@@ -2,7 +2,7 @@
 
 ocalock is the LO macro of a SKY130 2.4 GHz transmitter that sleeps between packets. An NMOS cross-coupled LC VCO near 4.9 GHz drives, through a common-source buffer, the PMOS tail of an injection-locked divide-by-2 (ILFD), which gives a differential LO from 2.400 to 2.4835 GHz. Three resistor-loaded CML divide-by-2 stages and a CML-to-CMOS converter bring the LO down to a counter clock at f_VCO/16. The VCO and the ILFD each have a 4-bit MIM bank on one shared band code, so the divider's free-running frequency tracks half the VCO across the band. The macro runs from one supply of 1.62 to 1.98 V over -40 to 85 C and powers down completely when enable is low.
 
-The analog macro is built on transistors and meets its rows at the tt, slow and fast corners, with mismatch where the specification asks for it. The VCO core (the cross-coupled pair, its tail and the switched bank) is drawn in Magic, and every macro bench simulates it as extracted. The counter and band search, the real-number model, the logic's flow and the datasheet are not built yet, and every row that depends on them stands open in `signoff/pending`.
+At each wake-up the calibration logic counts the counter clock for 100 cycles of a 32 MHz reference and binary-searches the band code, with the fine tune held near the middle of its span, and the band is set 13.3 us after enable. A timed real-number SystemVerilog model, fitted to 48 transistor points at each corner, runs that search for every target. The analog macro is built on transistors and meets its rows at the tt, slow and fast corners, with mismatch where the specification asks for it. The VCO core (the cross-coupled pair, its tail and the switched bank) is drawn in Magic, and every macro bench simulates it as extracted. The logic goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -22,30 +22,13 @@ The analog macro is built on transistors and meets its rows at the tt, slow and 
  enable reaches the analog enables combinationally, never through a register.
 ```
 
-## Ports
-
-| Port | Dir | Description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
-| iref | in | 100 uA reference current sunk into the macro while enable is high; open (the pin rests high) while enable is low |
-| enable | in | high runs the macro, low powers it down and resets the logic |
-| clk_ref | in | 32 MHz reference, may run in power-down |
-| rst_n | in | asynchronous reset of the logic |
-| band_ovr_en, band_ovr_3..0 | in | forced band code, applied to both banks without a clock |
-| lo_mhz_11..0 | in | wanted LO frequency in MHz, target of the search |
-| vtune | in | fine tune, 0.2 V to vdd - 0.2 V |
-| lo_p, lo_n | out | LO, 50 fF each side, AC-coupled by the user |
-| clk_count | out | f_VCO/16, CMOS, low when disabled |
-| band_3..0 | out | band code in use |
-| ready | out | band set (at once with override), low whenever enable is low |
-
-Code 0 switches every bank unit on (lowest frequency) and code 15 switches them all off.
+The pins, operating conditions, sequences and every figure with its corner and source are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from `signoff run signoff/ocalock.toml -j 4` and `signoff run signoff/vco_core.toml` on commit 24ed65c, 2026-12-21 (signoff 1.6c). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means that the VCO core was simulated as Magic extracts it from the drawn layout (capacitance only, fingers merged); every other block is a schematic with its wire estimates.
+The figures below come from the clean-clone CI run of commit 7171aa4 on 2026-12-21 (`signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c), except supply_current, whose bench was mended after that run (its figure comes from `signoff sim` of the mended supply bench at tt on 2026-12-21, in a copy of commit 7171aa4 under a path with capitals). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means transistors with the VCO core as Magic extracts it from the drawn layout (capacitance only, fingers merged), every other block a schematic with its wire estimates. The datasheet gives every row at each corner.
 
-| Row | Limit | Typical | Worst | VCO core | Status |
+| Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
 | lo_locked_typical (wake, band 8) | at most 100 ppm | 22.2 ppm | | extracted | met |
 | lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 32.1 ppm | 49.7 ppm (slow, band 15) | extracted | met |
@@ -54,26 +37,31 @@ The figures below come from `signoff run signoff/ocalock.toml -j 4` and `signoff
 | coverage_low | at most 4.78 GHz | 4.493 GHz | 4.675 GHz (fast) | extracted | met, 2.2% margin |
 | coverage_high | at least 4.99 GHz | 5.271 GHz | 5.101 GHz (slow) | extracted | met, 2.2% margin |
 | coverage_overlap (codes 7 and 8) | at least 30% | 74.1% | 67.1% (slow) | extracted | met |
+| model_coverage_low | at most 4.78 GHz | 4.493 GHz | 4.676 GHz (fast) | model | met |
+| model_coverage_high | at least 4.99 GHz | 5.271 GHz | 5.101 GHz (slow) | model | met |
+| model_overlap (every adjacent pair) | at least 30% | 73.2% | 66.1% (slow) | model | met |
+| model_agreement (48 points) | at most 0.5% | 0.025% | 0.029% (slow) | model | met |
 | divider_lock | at most 100 ppm | 35.6 ppm | 35.6 ppm (tt) | extracted | met |
-| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 34.2 to 38.3 ppm | 38.3 ppm (tt) | extracted | met |
-| supply_current (tt only) | at most 24 mA | 12.47 mA | | extracted | met |
-| powerdown_current (fast only) | at most 5 uA | | 0.82 uA | extracted | met, 84% margin |
+| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 38.3 ppm | 38.3 ppm (tt) | extracted | met |
+| search_time (every target 2400 to 2483 MHz) | at most 16 us | 13.32 us | 13.32 us | model | met |
+| search_margin (every target) | at least 15% | 36.2% | 31.3% (slow, 2444 MHz) | model | met |
+| supply_current (tt only) | at most 24 mA | 12.58 mA | | extracted | met |
+| powerdown_current (fast only) | at most 5 uA | | 0.315 uA | extracted | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | logic (Icarus) | met |
+| flow_setup, flow_hold | at least 0 ns | 0.063 ns, 0.220 ns | | routed | met |
+| flow_drc, flow_antenna | 0 | 0, 0 | | routed | met |
 | phase_noise (stretch, tt only) | at most -110 dBc/Hz | -119.6 dBc/Hz | | extracted | met, Leeson estimate from .noise figures |
 | core_startup (vco_core alone) | at most 25 ns | 7.24 ns | 8.65 ns (fast) | extracted | met |
-| model_coverage_low, model_coverage_high, model_overlap, model_agreement | | | | | open, model not built |
-| search_time, search_margin | | | | | open, counter, search and model not built |
-| logic_bench, logic_reset | | | | | open, logic bench not built |
-| flow_setup, flow_hold, flow_drc, flow_antenna | | | | | open, flow not built |
 
 The wake bench records the whole macro, with the logic in Icarus, from enable to 78 ns later at a 2 ps step. lock_ns is the time from enable after which the LO phase, taken against half the VCO phase at every LO edge, stays within 0.02 LO cycles of its final value until the record ends. divide_error_ppm is the worse of the LO's error against f_VCO/2 and clk_count's error against f_VCO/16, both over the settled part of the record. A 4 ps step was tried to save CPU time: at the fast corner and band 15 it moved the divide error from 13.6 to 29.9 ppm and the lock time from 16.9 to 20.4 ns, and at slow and band 15 it read 114.7 ppm, so the bench stays at 2 ps. The bank switch gates' rail (see the peak voltages) lowers the on switches' gate drive at slow, which moved the slow lock time at band 0 from 27.5 to 33.9 ns.
 
 ![Wake at band 8, typical corner](doc/wake_tt_band8.png)
 
-The wake plot is drawn by scripts/plot_wake.py (`make plots`) from the record of the tt, band 8 run of the results above.
+The wake plot is drawn by scripts/plot_wake.py (`make plots`) from the record of the tt, band 8 run of the wake bench on commit 24ed65c. The analog macro has not changed since, and that run's figures equal those above.
 
 ### Fine tune and coverage
 
-The coverage bench runs the extracted VCO core with its varactor, buffer and ILFD load, at codes 0, 7, 8 and 15. tune_hold holds vctl, while the search counts, at a level made by a replica of the varactor's C-V step: a share of VDD mixed with a share of the Vsg of a wide pfet diode with the varactor's fingers. Its place in the fine-tune span is printed at codes 7 and 8. The table is the signoff run of commit 24ed65c.
+The coverage bench runs the extracted VCO core with its varactor, buffer and ILFD load, at codes 0, 7, 8 and 15. tune_hold holds vctl, while the search counts, at a level made by a replica of the varactor's C-V step: a share of VDD mixed with a share of the Vsg of a wide pfet diode with the varactor's fingers. Its place in the fine-tune span is printed at codes 7 and 8. The table is the clean-clone CI run of commit 7171aa4.
 
 | Corner | f_min (GHz) | f_max (GHz) | Overlap 7/8 | Span / band step | Held level | Place in span (7 / 8) |
 |---|---|---|---|---|---|---|
@@ -83,95 +71,35 @@ The coverage bench runs the extracted VCO core with its varactor, buffer and ILF
 
 The span is the smaller of the spans at codes 7 and 8, in steps of the larger of the two band steps. The plan wants at least 3 steps at tt and 2.1 at slow, and f_max(slow) >= 5.04 GHz and f_min(fast) <= 4.73 GHz, which leaves 1% at each band edge after layout.
 
-### Divider lock edges
+### Model and band search
 
-`make lockedges` locks the divider at each fine-tune end of codes 0, 8 and 15, then ramps a bench capacitance across the ILFD tank (pushing the ILFD low) or across the VCO tank (pushing it high) until the LO slips by a quarter cycle. The edge is given in % of f_VCO/2, and the margin is the nearer edge. These are the divider's real margins; the plan asks for 0.7% or more.
+model/ocalock_model.sv wraps ocalock_ctrl and a real-number view of the analog blocks (model/ocalock_analog.sv). The VCO runs at f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))), with Cvar taken at 0.2 V, the held level and vdd - 0.2 V and joined by a quadratic. The divider is locked while the ILFD's offset from f_VCO/2 lies inside its lock range, and the LO and clk_count start after a bias delay and a lock time. The model also gives the running and power-down currents. Its parameters are read at time 0 from a file (`+ocalock_params=`), one set a corner.
 
-| Code | Corner | End | ILFD low by (%) | ILFD high by (%) | Margin (%) |
-|---|---|---|---|---|---|
-| 0 | fast | high | 2.41 | 2.29 | 2.29 |
-| 0 | fast | low | 2.57 | 1.83 | 1.83 |
-| 0 | slow | high | 2.71 | 2.25 | 2.25 |
-| 0 | slow | low | 2.85 | 2.16 | 2.16 |
-| 0 | tt | high | 2.73 | 2.53 | 2.53 |
-| 0 | tt | low | 2.86 | 2.27 | 2.27 |
-| 8 | fast | high | 2.49 | 2.54 | 2.49 |
-| 8 | fast | low | 2.72 | 1.95 | 1.95 |
-| 8 | slow | high | 3.01 | 2.44 | 2.44 |
-| 8 | slow | low | 3.12 | 2.33 | 2.33 |
-| 8 | tt | high | 2.85 | 2.69 | 2.69 |
-| 8 | tt | low | 3.04 | 2.40 | 2.40 |
-| 15 | fast | high | 2.45 | 2.89 | 2.45 |
-| 15 | fast | low | 2.78 | 2.15 | 2.15 |
-| 15 | slow | high | 3.14 | 2.65 | 2.65 |
-| 15 | slow | low | 3.27 | 2.52 | 2.52 |
-| 15 | tt | high | 2.81 | 2.89 | 2.81 |
-| 15 | tt | low | 3.10 | 2.57 | 2.57 |
+The model bench (scripts/model_bench.py) makes those parameters at each corner from transistors. It simulates every code at the three fine-tune levels (48 points) with the extracted VCO core, its varactor, buffer, ILFD load and tune_hold, fits L·C to codes 0, 1, 2, 4, 8 and 15 only, and compares the model with all 48 points. It then runs the band search in Icarus around the model for every target from 2400 to 2483 MHz, each a fresh wake. Each even code starts from its own operating point and only bit 0 is switched, because a bank unit that turns on takes 7 to 10 ns to settle. The lock time, the ILFD's lock range, the currents and the CML chain's free-running rate are not measured by the bench, and are typed in from the recorded runs (named beside them in the script). model/params_tt.txt is the typical set, generated by the bench.
 
-The table is `scripts/lockedges.py --corners tt,slow,fast` on commit 24ed65c (drawn core extracted, fingers merged), 2026-12-21, 53 CPU minutes. The least margin is 1.83%, at the fast corner, code 0, low end.
+| Corner | Held level | Agreement (worst of 48) | f_min / f_max | Least overlap | Search time | Least margin (target, band) |
+|---|---|---|---|---|---|---|
+| tt | 0.944 V | 0.025% | 4.493 / 5.271 GHz | 73.2% | 13.32 us | 36.2% (2439 MHz, band 9) |
+| slow | 0.928 V | 0.029% | 4.312 / 5.101 GHz | 66.1% | 13.32 us | 31.3% (2444 MHz, band 13) |
+| fast | 0.956 V | 0.027% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 36.1% (2431 MHz, band 4) |
 
-The lockrange bench's phase tracks at the slow corner, from the nominal slow run of the results above (extracted core), show every case settled inside its measuring window (shaded). The bench starts enabled from its operating point, so the first case counts from t = 0:
+The search margin is the distance of the target LO frequency from the nearer edge of the chosen band's fine-tune span, as a share of that span, for the worst target. The counter resolves 2.56 MHz of LO, so a target near the middle between two codes may go to either.
 
-![Lockrange phase tracks, slow corner](doc/lockrange_slow.png)
+### Logic
 
-### Crossed corners
+rtl/ocalock_ctrl.sv holds the reset synchroniser, the band mux, the 11-bit counter with its early carry and the search. It has 64 registers and about 480 gates. bench/logic_tb.sv checks it around the model at the typical parameters: every target from 2400 to 2483 MHz (band, search time, the four windows of exactly 3125 ns and each count within one of f_VCO/16 x 3.125 us), two wakes with different targets, enable dropped inside a count window, the override changed while running, clk_ref stopped, and targets below and above the band. bench/logic_reset_tb.sv starts with every input unknown and fails on any X or Z at an output after each reset. The logic bench gives 0 failed checks and 0 unknowns (clean-clone CI run of commit 7171aa4).
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, outside CI (bench/crossings.toml adds them to the sign-off configuration for `signoff sim` only): startup (VCO and bias), coverage (VCO, varactor, tune_hold), lockrange (buffer, ILFD, first CML stage, nominal only), powerdown (every block and the logic) and wake at band 15 (the whole macro, the CML chain at its fastest). The locked corners stay as they are. The table is `make crossings` on commit 24ed65c, 2026-12-21, 90 CPU minutes.
+The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_sc_hd at the ss_n40C_1v60 and ff_100C_1v95 Liberty corners with a 5% derate, clk_count at 2.9 ns and clk_ref at 31.25 ns. In the clean-clone CI run of commit 7171aa4 the routed logic had 0.063 ns of setup slack (the clk_count counter at the slow corner), 0.220 ns of hold slack, no routing DRC violation and no antenna violation, with about 900 cells besides fill and tap cells. The kit's half-adder cells left the counter 0.48 ns short at slow, so the flow leaves the incrementers to ABC.
 
-| Crossing | start_ns | f_min / f_max (GHz) | Overlap 7/8 | Held level in span (7 / 8) | Lockrange (ppm) | Power-down (uA) | Wake band 15: lock_ns / ppm |
-|---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.62 V | 11.9 | 4.500 / 5.259 | 70.2% | 62.7% / 62.7% | 35.5 | 0.53 | 22.0 / 45.4 |
-| ss, 85 C, 1.62 V | 11.7 | 4.509 / 5.280 | 73.4% | 57.5% / 57.6% | 39.8 | 0.37 | 22.8 / 36.8 |
-| ss, -40 C, 1.62 V, R and C low | 9.5 | 4.697 / 5.429 | 77.4% | 49.3% / 49.3% | 35.5 | 0.35 | 19.0 / 3.5 |
-| ff, 85 C, 1.98 V, R and C high | 11.2 | 4.298 / 5.102 | 69.5% | 47.8% / 47.9% | 32.9 | 0.82 | 17.4 / 76.2 |
-| sf, 27 C, 1.8 V | 9.0 | 4.492 / 5.276 | 73.3% | 45.7% / 45.7% | 31.5 | 0.40 | 17.8 / 20.6 |
-| fs, 27 C, 1.8 V | 9.5 | 4.495 / 5.266 | 74.7% | 52.0% / 52.0% | 39.7 | 0.42 | 16.7 / 40.9 |
+### Transistor calibration
 
-Every block works at every crossing: start-up at most 11.9 ns (25 ns), coverage from at most 4.697 GHz to at least 5.102 GHz, overlap at least 69.5% (30%), lockrange at most 39.8 ppm (100 ppm), power-down at most 0.82 uA (5 uA), and the macro wakes and locks within 22.8 ns with at most 76.2 ppm of divide error (100 ppm). The 76.2 ppm at ff, 85 C, 1.98 V with R and C high is clk_count's error over the settled part of the record, while the LO's phase still drifts slowly against the VCO (about 24 ppm over the last 8 ns). One planned target is missed: at 85 C and 1.62 V the level that tune_hold holds sits at 57.5% (ss) and 62.7% (ff) of the fine-tune span, outside the 45 to 55% that the search margin was planned on. The varactor's step follows VDD almost one for one there, which a mix of VDD and diodes cannot copy without a reference. It stands in `signoff/pending` until the model's search_margin judges it.
+`make calibrate` runs one band search of the whole macro on transistors at tt (the logic in d_cosim, target 2440 MHz, 13.45 us at a 3 ps step), outside CI. For the same target at tt the model chooses band 9 (its span 4.821 to 4.979 GHz), ready rises 13.32 us after enable, and with vtune at 0.9 V the LO runs at 2446.3 MHz. A 160 ns scratch run of the calibration deck (band 8 from reset, vctl held at the replica level) read the LO at 2425.86 MHz, 0.10% below the model's 2428.2 MHz, of which the 3 ps step accounts for 0.03%.
 
-### Power-down
+The transistor run has not finished. It was started on 2026-12-21 at 09:20 with bench/calibrate.sp as committed and the RTL of commit 4682144 (a later change only splits a bit select into its own wire). By 11:30 it had used 113 CPU minutes without closing its first count window at 3.36 us, so the whole 13.45 us record needs well over 7 CPU hours, more than one working session on this machine. The same deck at a 6 ps step, whose VCO reads 0.24% low (about 2 counts), was started at 10:44 to see the whole search sooner, and had not closed its first window either after 37 CPU minutes. Each run appends a line to calibrate_steps.txt in its run folder as a window closes. Until a run has finished, the calibration stays open in signoff/pending.
 
-The power-down split below was measured at the fast corner (1.98 V, 85 C) with one supply source per block, enable low and clk_ref running, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized. It was not measured again by block. The powerdown bench's figure for the whole macro on the final design, 0.820 uA, is in the results table and equals the sum below.
+### Lock edges, crossed corners, power-down and peak voltages
 
-| Block | Power-down current (uA) |
-|---|---|
-| VCO core | 0.0005 |
-| Varactor | 0.000 |
-| Buffer | 0.0019 |
-| ILFD | 0.0054 (0.0104 in a scratch deck of the final ILFD) |
-| Bias | 0.0001 |
-| tune_hold | 0.0127 |
-| CML chain | 0.0004 |
-| cml_to_cmos | 0.242 |
-| Logic with the hold inverter | 0.557 |
-| Reference source (1 MOhm to VDD) | 0.00005 |
-| Sum | 0.820 |
-
-The analog blocks draw 0.26 uA together, inside their 2 uA share, which leaves room for the counter and search. In power-down the iref pin is disconnected from the bias diode by a series switch and rests high, so the reference source no longer sinks its 1.98 uA into the macro.
-
-### Peak device voltages
-
-The lockrange bench (both fine-tune ends of codes 0, 8 and 15) and the wake bench print the peak voltages across the tank devices at every corner, from node voltages after start-up. The worst figures at the fast corner (1.98 V, 85 C) in the signoff run of commit 24ed65c:
-
-| Device | Peak | Across | Where |
-|---|---|---|---|
-| VCO pair | 1.14 V | gate to source | lockrange |
-| VCO pair | 0.82 V | gate to drain | lockrange |
-| VCO pair, drains and gates | 2.38 V | to the substrate | lockrange |
-| VCO MOS capacitors (thick oxide) | 2.38 V | gate to body | lockrange |
-| VCO varactor | 2.11 V | gate to well | lockrange, vctl 0.2 V |
-| VCO bank switches | 1.86 V / 0.61 V | gate to plate / drain to source | lockrange |
-| ILFD fine-tune copy | 2.23 V | gate to well | lockrange, vctl 0.2 V |
-| ILFD MOS capacitors (thick oxide) | 2.49 V | gate to well | lockrange |
-| ILFD pair | 1.40 V / 1.18 V | source to gate / gate to drain | lockrange |
-| ILFD bank switches | 1.91 V / 0.97 V | gate to plate / drain to source | lockrange |
-
-The fixed MOS capacitors of both tanks are thick-oxide devices (nfet_g5v0d10v5 in the VCO, pfet_g5v0d10v5 in the ILFD), so their peaks are within their rating. Three thin-oxide devices exceed the 1.98 V supply maximum, and each is a stated exception:
-- The VCO pair's gate and drain reach VDD plus the swing against the substrate, 2.38 V. The tank is centred on VDD, and gate-to-source and gate-to-drain stay under 1.2 V, so the oxide is not stressed across the channel.
-- The varactor's gate reaches VDD plus the swing against a well at vctl = 0.2 V, 2.11 V. The fine tune needs exactly that range.
-- The ILFD's fine-tune copy sees the same, 2.23 V at vctl = 0.2 V, because it copies the varactor's bias.
-
-The VCO's off bank plates rest at VDD - Vt instead of VDD. The bank inverters of both tanks run from a gate rail at 0.87 of VDD (1.72 V at fast), made by a resistor divider (3.8 kOhm over 23 kOhm, 68 uA at fast) that a switch opens in power-down, with a 0.2 pF gate capacitor to hold it while the inverters switch. With the gates at VDD an on switch saw 2.13 V (VCO) and 2.19 V (ILFD) at fast, mostly when its bit turned off and the b edge kicked the gate above the supply as the plates swung below vss. The cost is gate drive at slow, where the on switches see 1.41 V instead of 1.62 V.
+The datasheet holds the divider's lock edges at each fine-tune end (`make lockedges`, 1.83% least margin against the 0.7% planned), the crossed corners of supply, temperature and process (`make crossings`), the power-down current by block and the peak device voltages with their stated exceptions.
 
 ## Drawn VCO core
 
@@ -188,37 +116,46 @@ Magic writes every finger as its own device. scripts/merge_fingers.py merges the
 | Fault | Planted slip | Caught by |
 |---|---|---|
 | vco_bias_decimal | the VCO's reference mirror drawn at W = 3.4 um instead of 34 um, so the core gets a tenth of its current | vco_startup (startup bench) |
+| varactor_length | both varactor devices drawn at L = 0.5 um instead of 0.18 um, so each carries about 2.8 times its capacitance | vco_startup (startup bench) |
 | strap_via_missing | the via4 of every outn bank strap left out, so the bank's outn plates are cut from the tank | LVS of vco_core |
+| count_window_short | the count window closed after 99 reference cycles instead of 100 | logic_bench (logic bench) |
 
-Each is a patch in tests/faults/ applied to a copy of the project, whose first lines say that it is a deliberate test bug.
+Each is a patch in tests/faults/ applied to a copy of the project, whose first lines say that it is a deliberate test bug. The varactor slip moves the model's figures too: in a scratch run of the model bench at tt on the patched copy (commit 7171aa4), f_max fell from 5.271 to 4.935 GHz and the search margin to -11.9%, so model_coverage_high and search_margin missed as well, and the coverage bench's f_max read 4.928 GHz. CI catches it with the startup bench (27.95 ns against 25 ns at tt), which costs 2 CPU minutes where the coverage or model bench would cost 9 to 20.
 
 ## CPU time
 
-Single-thread CPU time of one run of each bench, taken on 2026-12-21 with `/usr/bin/time` around `signoff sim ... -j 1` on this 8-core machine, two benches at a time and nothing else running except one more wake run during the first five minutes.
+Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on this 8-core machine. The older rows were taken two benches at a time with nothing else running. The rows of the new benches were taken on 2026-12-21 while the two transistor calibration runs and one or two other simulations shared the machine, so they may read up to a fifth high. The flow runs on two threads, as on a 2-core CI machine.
 
 | Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
 |---|---|---|---|---|
-| wake | 7 min 0 s | 9 | 63.0 | tt, band 8 |
-| lockrange | 2 min 4 s | 18 | 37.2 | tt, nominal |
-| coverage | 2 min 53 s | 3 | 8.6 | tt |
-| supply | 6 min 14 s | 1 | 6.2 | tt, both parts |
-| powerdown | 3 min 37 s | 1 | 3.6 | fast |
-| noise | 38 s | 1 | 0.6 | tt |
-| startup | 39 s | 3, and 3 more for the circuit fault | 3.9 | tt |
-| core_startup | 24 s | 3 | 1.2 | tt |
+| wake | 7 min 0 s | 9 | 63.0 | tt, band 8, commit 7db228b, quiet |
+| lockrange | 2 min 4 s | 18 | 37.2 | tt, nominal, commit 7db228b, quiet |
+| model | 7 min 4 s | 3 | 21.2 | tt, commit 7171aa4, beside 3 other simulations |
+| flow | 15 min 20 s | 1 | 15.3 | `make flow` with NUM_CORES = 2, commit 7171aa4, beside 3 other simulations |
+| supply | 8 min 42 s | 1 | 8.7 | tt, both parts, mended bench, beside 3 to 4 other simulations |
+| coverage | 2 min 53 s | 3 | 8.6 | tt, commit 7db228b, quiet |
+| startup | 39 s | 3, and 6 more for the two circuit faults | 5.9 | tt, commit 7db228b, quiet |
+| powerdown | 2 min 57 s | 1 | 2.9 | fast, commit 7171aa4, beside 3 other simulations |
+| core_startup | 24 s | 3 | 1.2 | tt, commit 7db228b, quiet |
+| logic | 29 s | 1, and 1 more for the logic fault | 1.0 | commit 7171aa4, beside 3 other simulations |
+| noise | 38 s | 1 | 0.6 | tt, commit 7db228b, quiet |
 
-The table was taken on commit 7db228b, before the bank gate rails were added. The benches add up to about 124 CPU minutes. The whole `signoff run signoff/ocalock.toml -j 4` of commit 24ed65c, with its fault, took 116 CPU minutes and 32 minutes of wall time while four other simulations shared the machine, and `signoff run signoff/vco_core.toml` takes under 2 CPU minutes. That is inside the 150 CPU minutes that keep one CI run within 120 minutes on a 2-core machine. Three changes brought the benches there from about 263 CPU minutes:
-- ngspice's KLU solver (`[spice] options` in both configurations) took 25% less time than its default solver in lockrange, with the same figures to six digits. The noise bench asks for the default solver again, because KLU has no .noise analysis.
-- Every held value of the tank noise is a breakpoint, and ngspice takes a small step after each. The noise now holds each value for 40 ps instead of 10 ps, with sigma sized so that each tank sees the same density at its own frequency. That took a further 19% from lockrange and wake.
-- The lockrange bench starts enabled from its operating point, so its first case needs 40 ns instead of 95 ns, and the whole run 184 ns instead of 240 ns.
+The benches add up to about 166 CPU minutes, and the builds and script tests to about 4 more. That is over the 150 CPU minutes planned for CI. On a 2-core machine it comes to about 85 minutes of wall time, within the 120 minutes allowed, but without the planned margin. The clean-clone CI run of commit 7171aa4 took 38.6 minutes of wall time and 172.5 CPU minutes on 8 cores, while the two calibration runs and up to four other simulations shared the machine. What was tried to bring it down:
+- The model bench at a 3 ps step took only 5% less CPU time, and the flow at 30% core utilisation 9% less, so neither was kept.
+- Silencing the tank noise after 52 ns cut the wake run by about a quarter, but moved lock_ns at tt, band 8 from 24.8 to 21.1 ns, because the noise also moves the LO phase after lock. Every bench keeps its tank noise for the whole run.
+- Ending the wake record at 66 ns raised the divide error at slow, band 15 from 49.7 to 115.3 ppm, because fewer clk_count edges remain after lock.
+- The powerdown bench lets its step grow to 400 ps, and the logic part of the supply bench to 500 ps and runs clk_count only from 210 ns, because at a fixed 10 or 20 ps each bench ran longer than 30 CPU minutes once the counter and search were on kit-cell transistors.
+
+The largest shares left are the wake bench at a 2 ps step (63 minutes), which its divide error needs, the 18 lockrange runs (37 minutes) and the flow's pin access and detailed routing (15 minutes).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, on the PATH. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints at its end.
 
 - `make wake` runs the main job: the whole macro wakes at band 8 at the typical corner, and it prints the VCO frequency, the LO frequency and the lock time.
-- `make test` builds everything from source (leaf netlists, logic, the drawn core's GDS and its extraction), runs `signoff run` on each configuration in signoff/ (ocalock.toml of kind models and vco_core.toml of kind analog), runs the tests of the measurement scripts and prints `signoff/pending`. CI (`.ci/run`) installs what it uses and calls it.
-- `make crossings` and `make lockedges` are recorded by hand, never in CI.
+- `make test` builds everything from source (leaf netlists, logic, the drawn core's GDS and its extraction), runs `signoff run` on each configuration in signoff/ (ocalock.toml of kind models and vco_core.toml of kind analog), runs the tests of the measurement scripts and prints `signoff/pending`. The flow bench runs the stock OpenROAD flow itself, or reuses the routed design if `make flow` has built it. CI (`.ci/run`) installs what it uses and calls it.
+- `make model` compiles the real-number model, and `make flow` runs the logic through the stock flow.
+- `make calibrate`, `make crossings` and `make lockedges` are recorded by hand, never in CI.
 
 ## Layout of the repository
 
@@ -228,10 +165,12 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 | layout/ | the Magic script that draws vco_core |
 | spice/ | levels above the leaves: vco, lo_core, divider_chain, the macro top ocalock and the d_cosim view of the logic |
 | rtl/ | ocalock_ctrl and its flat-vector wrapper for d_cosim |
-| bench/ | ngspice testbenches, the shared tank-peak control file and the crossed-corner configuration |
+| model/ | the real-number model of the macro and its typical parameters |
+| flow/ | configuration, constraints and run script of the stock OpenROAD flow of the logic |
+| bench/ | ngspice testbenches, the Icarus benches of the logic and the model's search, the shared tank-peak control file, and the crossed-corner and calibration configurations |
 | scripts/ | synthesis, netlist conversion, finger merging, layout rendering and measurement scripts |
 | signoff/ | configuration, the copy of the locked limits and the open items |
-| doc/ | design review, design failures and the plots |
+| doc/ | datasheet, design review, design failures and the plots |
 | tests/ | tests of the scripts, their cases and the planted faults |
 
 The logic is synthesised by Yosys onto sky130_fd_sc_hd and written as a transistor netlist by OpenROAD's write_cdl against the kit's cell netlists, so each cell keeps the kit's port order. The wake and supply benches run the logic in Icarus through ngspice's d_cosim, with kit buffer cells at every analog pin. The powerdown bench and the logic part of the supply bench use the transistor netlist.

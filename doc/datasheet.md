@@ -1,0 +1,267 @@
+# ocalock datasheet
+
+ocalock is the LO generator of a SKY130 2.4 GHz transmitter that sleeps between packets. An NMOS cross-coupled LC VCO near 4.9 GHz drives, through a common-source buffer, the PMOS tail of an injection-locked divide-by-2 (ILFD), which gives a differential LO from 2.400 to 2.4835 GHz. Three CML divide-by-2 stages and a CML-to-CMOS converter bring the LO down to a counter clock at f_VCO/16. The VCO and the ILFD each have a 4-bit MIM bank on one shared band code. At each wake-up the calibration logic counts the counter clock against a 32 MHz reference and binary-searches the code, with the fine tune held near the middle of its span. The macro runs from one supply of 1.62 to 1.98 V over -40 to 85 C, and powers down completely when enable is low.
+
+## Block diagram
+
+```
+ iref ──> [bias] ──> one current to each block (all off when enable is low)
+
+ vtune ──> [tune_hold] ──> vctl   (a varactor replica's level while the search counts)
+                            │
+ band ─┬──> [vco_core + vco_varactor + coil 1 nH] ──> [vco_buffer] ──┐
+       │                    vctl                                    │ injection gate
+       └──> [ilfd + fine-tune copy + coil 4 nH, centre tap at vss] <─┘
+                   │
+                   └──> lo_p, lo_n ──> [cml_div2] x 3 ──> [cml_to_cmos] ──> clk_count
+                                                                              │
+ enable, rst_n, clk_ref, band_ovr_en, band_ovr, lo_mhz ──> [ocalock_ctrl] <───┘
+                                                               └──> band, ready, analog enables, tune_hold select
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | one supply for the analog blocks and the logic |
+| iref | in | 100 uA reference current sunk into the macro while enable is high; the pin is opened and rests high while enable is low |
+| enable | in | high runs the macro; low powers it down and resets the logic asynchronously |
+| rst_n | in | asynchronous reset of the logic, active low |
+| clk_ref | in | 32 MHz reference; may run in power-down |
+| band_ovr_en | in | high forces band_ovr onto both banks at once, without a clock, and no search runs |
+| band_ovr[3:0] | in | forced band code |
+| lo_mhz[11:0] | in | wanted LO frequency in MHz, the target of the search |
+| vtune | in | fine tune, 0.2 V to vdd - 0.2 V |
+| lo_p, lo_n | out | differential LO, to be AC-coupled by the user |
+| clk_count | out | f_VCO/16, CMOS, low while disabled |
+| band[3:0] | out | band code in use |
+| ready | out | the band is set: after the search, or at once with the override; low whenever enable is low |
+
+Code 0 switches every bank unit on and gives the lowest frequency; code 15 gives the highest.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Reference current iref | 100 uA, from a source of 1 MOhm or more |
+| Reference clock clk_ref | 32 MHz |
+| Fine tune vtune | 0.2 V to vdd - 0.2 V |
+| Target lo_mhz | 2400 to 2483 |
+| LO load | 50 fF on each of lo_p and lo_n |
+| clk_count load | 10 fF |
+
+The benches drive every input through 200 Ohm to 1 kOhm with real edges, and check the macro at three corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Operation
+
+### Wake with a forced code
+
+With band_ovr_en high, the code on band_ovr reaches both banks combinationally, and ready follows enable. enable reaches the analog enables without passing through a register, so the bias, VCO and divider start at once, and the LO is locked at exactly half the VCO within 34 ns at every corner. tune_hold passes vtune to the varactors.
+
+### Band search
+
+With band_ovr_en low, every wake starts a fresh search. The logic releases its reset through a two-flop synchroniser on clk_ref and waits 4 reference cycles, so that the LO has started and the CML chain no longer runs free. tune_hold then holds vctl at a level made by a replica of the varactor's C-V step, near the middle of the fine-tune span. Each of 4 binary-search steps applies a trial code, waits 2 cycles, counts clk_count for exactly 100 cycles of clk_ref (3.125 us), and waits 3 cycles for the count to cross back. A bit is kept when 256 x count is at most 100 x lo_mhz, since the count is 0.390625 times the LO in MHz. Both codes that bracket the target are counted during the search, so the search ends on the nearer of the two. Code 0 is never counted when every trial lies above the target, and it is chosen when the target lies below code 1 by more than half of the step from code 1 to code 2.
+
+| Phase | Reference cycles | Time |
+|---|---|---|
+| Reset release and start-up wait | 2 + 4 | 0.19 us |
+| 4 steps of 2 + 100 + 3 | 420 | 13.13 us |
+| Decision | 1 | 0.03 us |
+| Enable to ready | 427 | 13.32 us |
+
+ready rises when the band is set, and tune_hold returns vctl to vtune. A target below the band ends on code 0 and a target above it on code 15, and ready rises as usual. The logic bench checks both.
+
+The counter has 11 bits and stops at 2047. The carry out of its low 4 bits is registered one cycle early, so that no path of the clk_count domain crosses more than a few gates at 2.9 ns.
+
+### Power-down
+
+enable low holds every register in reset and stops clk_ref at an AND gate, so nothing toggles while clk_ref runs. Every block sits at a rail, the bias and gate-rail dividers are opened, clk_count is held low and ready is low.
+
+## Specification
+
+Each row holds at every corner unless the row names fewer. The source says how the figure was made:
+- extracted: transistors, with the drawn VCO core as Magic extracts it (capacitance only) and every other block a schematic with its wire estimates;
+- model: the real-number SystemVerilog model, fitted at the same corner;
+- logic: the RTL in Icarus around the model;
+- routed: the logic after the stock OpenROAD flow.
+
+The figures come from the clean-clone CI run of commit 7171aa4 on 2026-12-21 (`signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c), except supply_current, whose bench was mended after that run (its figure comes from `signoff sim` of the mended supply bench at tt on 2026-12-21, in a copy of commit 7171aa4 under a path with capitals). Where a row has several band codes or mismatch samples, the figure is the worst of them at that corner. A blank cell is a corner that the row does not name.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| lo_locked_typical (wake, band 8) | at most 100 ppm | 22.2 | | | extracted |
+| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 32.1 | 49.7 | 15.6 | extracted |
+| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 24.8 | 33.9 | 23.5 | extracted |
+| vco_startup | at most 25 ns | 9.05 | 11.47 | 9.03 | extracted |
+| coverage_low (code 0, vctl 0.2 V) | at most 4.78 GHz | 4.493 | 4.312 | 4.675 | extracted |
+| coverage_high (code 15, vctl vdd - 0.2 V) | at least 4.99 GHz | 5.271 | 5.101 | 5.426 | extracted |
+| coverage_overlap (codes 7 and 8) | at least 30% | 74.1 | 67.1 | 78.9 | extracted |
+| model_coverage_low | at most 4.78 GHz | 4.493 | 4.312 | 4.676 | model |
+| model_coverage_high | at least 4.99 GHz | 5.271 | 5.101 | 5.427 | model |
+| model_overlap (every adjacent pair) | at least 30% | 73.2 | 66.1 | 78.3 | model |
+| divider_lock (codes 0, 8, 15, both ends) | at most 100 ppm | 35.6 | 28.9 | 31.2 | extracted |
+| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 38.3 | 34.2 | 34.1 | extracted |
+| search_time (every target 2400 to 2483 MHz) | at most 16 us | 13.32 | 13.32 | 13.32 | model |
+| search_margin (every target) | at least 15% | 36.2 | 31.3 | 36.1 | model |
+| supply_current | at most 24 mA | 12.58 | | | extracted |
+| powerdown_current | at most 5 uA | | | 0.315 | extracted |
+| model_agreement (48 points) | at most 0.5% | 0.025 | 0.029 | 0.027 | model |
+| logic_bench (failed checks) | 0 | 0 | | | logic |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic |
+| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.063 | | | routed |
+| flow_hold | at least 0 ns | 0.220 | | | routed |
+| flow_drc | 0 | 0 | | | routed |
+| flow_antenna | 0 | 0 | | | routed |
+| phase_noise (stretch, 1 MHz offset) | at most -110 dBc/Hz | -119.6 | | | extracted, Leeson estimate |
+| core_startup (vco_core alone, code 0, vctl 0.2 V) | at most 25 ns | 7.24 | 7.30 | 8.65 | extracted |
+
+The logic and flow rows are given in the tt column because they depend on no analog corner: the logic bench runs at the model's typical parameters, and the flow times the routed logic at its own slow and fast Liberty corners. core_startup is the one row of signoff/vco_core.toml, which also checks the drawn core's DRC and LVS.
+
+The stretch row phase_noise gates nothing. Its figure is a Leeson estimate from .noise figures, because ngspice has no periodic noise analysis.
+
+### Tuning
+
+The model bench simulates 48 points on transistors at each corner (every code at vctl = 0.2 V, the held level and vdd - 0.2 V), fits f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))) to codes 0, 1, 2, 4, 8 and 15, and compares the model with all 48 points. The curves below are the model's at each corner, from the runs of the table above.
+
+![Model tuning curves, tt](tuning_tt.png)
+![Model tuning curves, slow](tuning_slow.png)
+![Model tuning curves, fast](tuning_fast.png)
+
+| Corner | Held level | Agreement (worst of 48) | f_min / f_max | Least overlap | Search time | Least margin (target, band) |
+|---|---|---|---|---|---|---|
+| tt | 0.944 V | 0.025% | 4.493 / 5.271 GHz | 73.2% | 13.32 us | 36.2% (2439 MHz, band 9) |
+| slow | 0.928 V | 0.029% | 4.312 / 5.101 GHz | 66.1% | 13.32 us | 31.3% (2444 MHz, band 13) |
+| fast | 0.956 V | 0.027% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 36.1% (2431 MHz, band 4) |
+
+The model's bands overlap by 73 to 75% at every adjacent pair at tt, and the step between codes grows from 33 MHz at code 0 to 46 MHz at code 15.
+
+### Wake
+
+![Wake at band 8, typical corner](wake_tt_band8.png)
+
+The wake plot is the tt, band 8 run of the wake bench on commit 24ed65c. lock_ns is the time from enable after which the LO phase, taken against half the VCO phase at every LO edge, stays within 0.02 LO cycles of its final value until the record ends.
+
+### Divider lock edges
+
+`make lockedges` locks the divider at each fine-tune end of codes 0, 8 and 15, then ramps a bench capacitance across the ILFD tank (pushing the ILFD low) or across the VCO tank (pushing it high) until the LO slips by a quarter cycle. The edge is given in % of f_VCO/2, and the margin is the nearer edge. The plan asks for at least 0.7%. The table is `scripts/lockedges.py --corners tt,slow,fast` on commit 24ed65c (drawn core extracted), 53 CPU minutes.
+
+| Code | Corner | End | ILFD low by (%) | ILFD high by (%) | Margin (%) |
+|---|---|---|---|---|---|
+| 0 | fast | high | 2.41 | 2.29 | 2.29 |
+| 0 | fast | low | 2.57 | 1.83 | 1.83 |
+| 0 | slow | high | 2.71 | 2.25 | 2.25 |
+| 0 | slow | low | 2.85 | 2.16 | 2.16 |
+| 0 | tt | high | 2.73 | 2.53 | 2.53 |
+| 0 | tt | low | 2.86 | 2.27 | 2.27 |
+| 8 | fast | high | 2.49 | 2.54 | 2.49 |
+| 8 | fast | low | 2.72 | 1.95 | 1.95 |
+| 8 | slow | high | 3.01 | 2.44 | 2.44 |
+| 8 | slow | low | 3.12 | 2.33 | 2.33 |
+| 8 | tt | high | 2.85 | 2.69 | 2.69 |
+| 8 | tt | low | 3.04 | 2.40 | 2.40 |
+| 15 | fast | high | 2.45 | 2.89 | 2.45 |
+| 15 | fast | low | 2.78 | 2.15 | 2.15 |
+| 15 | slow | high | 3.14 | 2.65 | 2.65 |
+| 15 | slow | low | 3.27 | 2.52 | 2.52 |
+| 15 | tt | high | 2.81 | 2.89 | 2.81 |
+| 15 | tt | low | 3.10 | 2.57 | 2.57 |
+
+![Divider lock range](lockedges.png)
+
+### Crossed corners
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, outside CI (bench/crossings.toml adds them to the sign-off configuration for `signoff sim` only): startup (VCO and bias), coverage (VCO, varactor, tune_hold), lockrange (buffer, ILFD, first CML stage, nominal only), powerdown (every block and the logic) and wake at band 15 (the whole macro, the CML chain at its fastest). The locked corners stay as they are. The table is `make crossings` on commit 24ed65c, 2026-12-21, 90 CPU minutes, before the counter and search were added. The analog blocks have not changed since, so every column but power-down stands, and the logic's share of power-down is given below.
+
+| Crossing | start_ns | f_min / f_max (GHz) | Overlap 7/8 | Held level in span (7 / 8) | Lockrange (ppm) | Power-down (uA) | Wake band 15: lock_ns / ppm |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V | 11.9 | 4.500 / 5.259 | 70.2% | 62.7% / 62.7% | 35.5 | 0.53 | 22.0 / 45.4 |
+| ss, 85 C, 1.62 V | 11.7 | 4.509 / 5.280 | 73.4% | 57.5% / 57.6% | 39.8 | 0.37 | 22.8 / 36.8 |
+| ss, -40 C, 1.62 V, R and C low | 9.5 | 4.697 / 5.429 | 77.4% | 49.3% / 49.3% | 35.5 | 0.35 | 19.0 / 3.5 |
+| ff, 85 C, 1.98 V, R and C high | 11.2 | 4.298 / 5.102 | 69.5% | 47.8% / 47.9% | 32.9 | 0.82 | 17.4 / 76.2 |
+| sf, 27 C, 1.8 V | 9.0 | 4.492 / 5.276 | 73.3% | 45.7% / 45.7% | 31.5 | 0.40 | 17.8 / 20.6 |
+| fs, 27 C, 1.8 V | 9.5 | 4.495 / 5.266 | 74.7% | 52.0% / 52.0% | 39.7 | 0.42 | 16.7 / 40.9 |
+
+Every block works at every crossing: start-up at most 11.9 ns (25 ns), coverage from at most 4.697 GHz to at least 5.102 GHz, overlap at least 69.5% (30%), lockrange at most 39.8 ppm (100 ppm), power-down at most 0.82 uA (5 uA), and the macro wakes and locks within 22.8 ns with at most 76.2 ppm of divide error (100 ppm). The 76.2 ppm at ff, 85 C, 1.98 V with R and C high is clk_count's error over the settled part of the record, while the LO's phase still drifts slowly against the VCO (about 24 ppm over the last 8 ns). One planned target is missed: at 85 C and 1.62 V the level that tune_hold holds sits at 57.5% (ss) and 62.7% (ff) of the fine-tune span, outside the 45 to 55% that the search margin was planned on. The varactor's step follows VDD almost one for one there, which a mix of VDD and diodes cannot copy without a reference. The model bench runs at the locked corners only. By hand, from that crossing's band step (70.2% overlap) and the 12.7-point offset, the least search margin there comes to about 18% against 15%. It stands in `signoff/pending` as a missed planned target.
+
+### Power-down by block
+
+The powerdown bench gives 0.315 uA for the whole macro at the fast corner (1.98 V, 85 C), with enable low, clk_ref running and the logic on kit-cell transistors (clean-clone CI run of commit 7171aa4). The logic alone, with its input and output buffer cells, draws 0.050 uA in a scratch deck at the same corner with enable low and clk_ref running (2026-12-21, on the netlist of commit 7171aa4).
+
+The analog split below was measured earlier at the same corner, with one supply source per block, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized. It was not measured again by block.
+
+| Block | Power-down current (uA) |
+|---|---|
+| VCO core | 0.0005 |
+| Varactor | 0.000 |
+| Buffer | 0.0019 |
+| ILFD | 0.0054 (0.0104 in a scratch deck of the final ILFD) |
+| Bias | 0.0001 |
+| tune_hold | 0.0127 |
+| CML chain | 0.0004 |
+| cml_to_cmos | 0.242 |
+| Reference source (1 MOhm to VDD) | 0.00005 |
+| Analog sum | 0.263 |
+| Logic with its pin buffers (new scratch deck) | 0.050 |
+| Total | 0.313, against 0.315 from the bench |
+
+In power-down the iref pin is disconnected from the bias diode by a series switch and rests high, so the reference source no longer sinks its 1.98 uA into the macro. Before the counter and search, the macro read 0.820 uA, of which 0.557 uA was put down to the earlier, smaller logic and the hold inverter. Why that logic drew more than the present one was not looked into.
+
+### Peak device voltages
+
+The lockrange bench (both fine-tune ends of codes 0, 8 and 15) and the wake bench print the peak voltages across the tank devices at every corner, from node voltages after start-up. The worst figures at the fast corner (1.98 V, 85 C) in the signoff run of commit 24ed65c, whose analog macro has not changed since:
+
+| Device | Peak | Across | Where |
+|---|---|---|---|
+| VCO pair | 1.14 V | gate to source | lockrange |
+| VCO pair | 0.82 V | gate to drain | lockrange |
+| VCO pair, drains and gates | 2.38 V | to the substrate | lockrange |
+| VCO MOS capacitors (thick oxide) | 2.38 V | gate to body | lockrange |
+| VCO varactor | 2.11 V | gate to well | lockrange, vctl 0.2 V |
+| VCO bank switches | 1.86 V / 0.61 V | gate to plate / drain to source | lockrange |
+| ILFD fine-tune copy | 2.23 V | gate to well | lockrange, vctl 0.2 V |
+| ILFD MOS capacitors (thick oxide) | 2.49 V | gate to well | lockrange |
+| ILFD pair | 1.40 V / 1.18 V | source to gate / gate to drain | lockrange |
+| ILFD bank switches | 1.91 V / 0.97 V | gate to plate / drain to source | lockrange |
+
+The fixed MOS capacitors of both tanks are thick-oxide devices (nfet_g5v0d10v5 in the VCO, pfet_g5v0d10v5 in the ILFD), so their peaks are within their rating. Three thin-oxide devices exceed the 1.98 V supply maximum, and each is a stated exception:
+- The VCO pair's gate and drain reach VDD plus the swing against the substrate, 2.38 V. The tank is centred on VDD, and gate-to-source and gate-to-drain stay under 1.2 V, so the oxide is not stressed across the channel.
+- The varactor's gate reaches VDD plus the swing against a well at vctl = 0.2 V, 2.11 V. The fine tune needs exactly that range.
+- The ILFD's fine-tune copy sees the same, 2.23 V at vctl = 0.2 V, because it copies the varactor's bias.
+
+The VCO's off bank plates rest at VDD - Vt instead of VDD. The bank inverters of both tanks run from a gate rail at 0.87 of VDD (1.72 V at fast), made by a resistor divider (3.8 kOhm over 23 kOhm, 68 uA at fast) that a switch opens in power-down, with a 0.2 pF gate capacitor to hold it while the inverters switch. With the gates at VDD an on switch saw 2.13 V (VCO) and 2.19 V (ILFD) at fast, mostly when its bit turned off and the b edge kicked the gate above the supply as the plates swung below vss. The cost is gate drive at slow, where the on switches see 1.41 V instead of 1.62 V.
+
+### Transistor calibration
+
+`make calibrate` runs one band search of the whole macro on transistors at tt: every block as in the wake bench with the drawn core extracted, the logic in Icarus through d_cosim, band_ovr_en low, lo_mhz = 2440 and vtune = 0.9 V, for 13.45 us. The tank noise is silenced with `alter` after 150 ns, once both oscillators run. The step is 3 ps. Against the 2 ps of the wake bench, 3 ps read the VCO 0.033% low in a 60 ns wake at band 8 (a third of a count), 4 ps 0.09% and 6 ps 0.24%. The run stops after each count window and appends the step's code, the clk_count edges in the window and the VCO frequency to calibrate_steps.txt, so a run cut short still leaves its finished steps.
+
+For the same target at tt the model chooses band 9 (its span 4.821 to 4.979 GHz), ready rises 13.32 us after enable, and with vtune at 0.9 V the LO runs at 2446.3 MHz. A 160 ns scratch run of the calibration deck (band 8 from reset, vctl held at the replica level) read the LO at 2425.86 MHz, 0.10% below the model's 2428.2 MHz, of which the 3 ps step accounts for 0.03%.
+
+The transistor run has not finished. It was started on 2026-12-21 at 09:20 with bench/calibrate.sp as committed and the RTL of commit 4682144 (a later change only splits a bit select into its own wire). By 11:30 it had used 113 CPU minutes without closing its first count window at 3.36 us, so the whole 13.45 us record needs well over 7 CPU hours, more than one working session on this machine. The same deck at a 6 ps step, whose VCO reads 0.24% low (about 2 counts), was started at 10:44 to see the whole search sooner, and had not closed its first window either after 37 CPU minutes. Each run appends a line to calibrate_steps.txt in its run folder as a window closes. Until a run has finished, the calibration stays open in signoff/pending.
+
+## CPU time of each bench
+
+Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on an 8-core machine. The flow runs on two threads, as on a 2-core CI machine.
+
+| Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
+|---|---|---|---|---|
+| wake | 7 min 0 s | 9 | 63.0 | tt, band 8, commit 7db228b, quiet |
+| lockrange | 2 min 4 s | 18 | 37.2 | tt, nominal, commit 7db228b, quiet |
+| model | 7 min 4 s | 3 | 21.2 | tt, commit 7171aa4, beside 3 other simulations |
+| flow | 15 min 20 s | 1 | 15.3 | `make flow` with NUM_CORES = 2, commit 7171aa4, beside 3 other simulations |
+| supply | 8 min 42 s | 1 | 8.7 | tt, both parts, mended bench, beside 3 to 4 other simulations |
+| coverage | 2 min 53 s | 3 | 8.6 | tt, commit 7db228b, quiet |
+| startup | 39 s | 3, and 6 more for the two circuit faults | 5.9 | tt, commit 7db228b, quiet |
+| powerdown | 2 min 57 s | 1 | 2.9 | fast, commit 7171aa4, beside 3 other simulations |
+| core_startup | 24 s | 3 | 1.2 | tt, commit 7db228b, quiet |
+| logic | 29 s | 1, and 1 more for the logic fault | 1.0 | commit 7171aa4, beside 3 other simulations |
+| noise | 38 s | 1 | 0.6 | tt, commit 7db228b, quiet |
+
+The benches add up to about 166 CPU minutes, with about 4 more for the builds and the script tests. The README's CPU section says what that means for CI.
+
+## Drawn VCO core
+
+The VCO core (the cross-coupled pair, its tail and the switched bank as a common-centroid unit array) is drawn in Magic by layout/vco_core.tcl. It passes the kit's DRC and LVS in `signoff run signoff/vco_core.toml`, and every transistor bench of the macro simulates it as extracted.
+
+![Drawn VCO core](vco_core_layout.png)
