@@ -95,7 +95,7 @@ The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_s
 
 `make calibrate` runs one band search of the whole macro on transistors at tt (the logic in d_cosim, target 2440 MHz, 13.45 us at a 3 ps step), outside CI. For the same target at tt the model chooses band 9 (its span 4.821 to 4.979 GHz), ready rises 13.32 us after enable, and with vtune at 0.9 V the LO runs at 2446.3 MHz. A 160 ns scratch run of the calibration deck (band 8 from reset, vctl held at the replica level) read the LO at 2425.86 MHz, 0.10% below the model's 2428.2 MHz, of which the 3 ps step accounts for 0.03%.
 
-The transistor run has not finished. It was started on 2026-12-21 at 09:20 with bench/calibrate.sp as committed and the RTL of commit 4682144 (a later change only splits a bit select into its own wire). By 11:30 it had used 113 CPU minutes without closing its first count window at 3.36 us, so the whole 13.45 us record needs well over 7 CPU hours, more than one working session on this machine. The same deck at a 6 ps step, whose VCO reads 0.24% low (about 2 counts), was started at 10:44 to see the whole search sooner, and had not closed its first window either after 37 CPU minutes. Each run appends a line to calibrate_steps.txt in its run folder as a window closes. Until a run has finished, the calibration stays open in signoff/pending.
+The transistor run has not finished. It was started on 2026-12-21 at 09:20 with bench/calibrate.sp as committed and the RTL of commit 4682144 (a later change only splits a bit select into its own wire). It closed its first count window at about 12:40, after about 170 CPU minutes: code 8, 947 clk_count edges in the window, f_VCO 4.852 GHz. The model has code 8 at the held level at 4.8565 GHz, or 948.5 counts. Since 256 x 947 = 242432 is at most 100 x 2440, bit 3 was kept, as in the model's search. A scratch wake deck at 3 ps with the noise silenced ran at 3.6 CPU seconds a ns, so the whole 13.45 us record needs 11 to 13 CPU hours, more than one working session on this machine, and the run was stopped at the end of the session. The same deck at a 6 ps step, whose VCO reads 0.24% low (about 2 counts), closed its first window after about 100 CPU minutes on code 8 with 945 edges and f_VCO 4.842 GHz. Each run appends a line to calibrate_steps.txt in its run folder as a window closes. Until a run has finished, the calibration stays open in signoff/pending.
 
 ### Lock edges, crossed corners, power-down and peak voltages
 
