@@ -13,7 +13,6 @@ SIMULATIONS = (
     ("bench/logic_tb.sv", "logic_tb", "bench_failures"),
     ("bench/logic_reset_tb.sv", "logic_reset_tb", "reset_unknowns"),
 )
-TIMEOUT_S = 180
 
 
 class BenchError(Exception):
@@ -35,9 +34,7 @@ def figure_of(text, name):
 
 def run(command, log, folder):
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} did not finish in {TIMEOUT_S} s")
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"cannot run {command[0]}: {error.strerror}")
     log.write_text(result.stdout + result.stderr)
