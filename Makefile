@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic model flow layout layout-plot wake plots crossings lockedges calibrate test test-scripts signoff clean
+.PHONY: all netlists logic model flow layout layout-plot wake plots crossings lockedges calibrate calibrate-step test test-scripts signoff clean
 
 all: netlists logic layout
 
@@ -132,9 +132,22 @@ lockedges: all
 
 # TRANSISTOR CALIBRATION
 # Outside CI: one band search of the whole macro at typical, target 2440 MHz,
-# about 13.5 us of record and several CPU hours.
-calibrate: all
-	signoff sim bench/calibrate.toml calibrate --corner tt --samples 0 --out $(BUILD)/calibrate/run -j 1
+# as four count windows run side by side, each from its own wake with the
+# search registers preset by the bench's wrapper (bench/calibrate_path.txt).
+CHAIN_SOURCES := bench/calibrate_chain_cosim.sv bench/calibrate_chain.sv $(RTL)
+
+$(BUILD)/calibrate/calibrate_chain.vvp: $(CHAIN_SOURCES)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+calibrate: all $(BUILD)/calibrate/calibrate_chain.vvp
+	$(PYTHON) scripts/calibrate.py bench/calibrate_path.txt --out $(BUILD)/calibrate
+
+# Outside CI: the integration study that sets the calibration's step, a 60 ns
+# wake at band 8 against a 1 ps trapezoidal reference.
+calibrate-step: all
+	signoff sim bench/calibrate.toml calibrate_step --corner tt --samples 0 --at step=1e-12,2e-12,3e-12,4e-12 --at order=0 --out $(BUILD)/calibrate/step_trap -j 4
+	signoff sim bench/calibrate.toml calibrate_step --corner tt --samples 0 --at step=3e-12,4e-12 --at order=3 --out $(BUILD)/calibrate/step_gear -j 2
 
 # CHECKS
 test-scripts:

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Chained transistor calibration: four count windows side by side, then the chain check and record."""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET_MHZ = 2440
+WINDOWS = 4
+REF_PERIOD_US = 0.03125
+STEP_CYCLES = 105                       # settle, count and read of one search step
+THRESHOLD = 100 * TARGET_MHZ / 256      # count at the target, 953.125 edges
+FIELDS = ("preset_en", "code", "step_bit", "count_below", "count_above")
+REGISTERS = ("code", "step_bit", "count_below", "count_above")
+
+PRESET_LINE = re.compile(r"chain preset code (\d+) step_bit ([01]{4}) count_below (\d+) count_above (\d+) at")
+STEP_LINE = re.compile(r"chain step code (\d+) step_bit ([01]{4}) count_below (\d+) count_above (\d+) count (\d+) at")
+DONE_LINE = re.compile(r"chain done code (\d+) at")
+FIGURE_LINE = re.compile(r"^(trial_code|f_vco_ghz|ready_us|final_code|f_lo_mhz|lo_over_8_clk_ppm) = (\S+)\s*$")
+
+
+class CalibrationError(Exception):
+    pass
+
+
+def read_path(path):
+    """The preset registers of each window, from a table of window, preset_en,
+    code, step_bit (as a number), count_below and count_above."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CalibrationError(f"cannot read {path}: {error.strerror}")
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 1 + len(FIELDS) or not all(field.isdigit() for field in fields):
+            raise CalibrationError(f"{path} line {number}: expected six whole numbers")
+        window, *values = (int(field) for field in fields)
+        row = dict(zip(FIELDS, values))
+        if window >= WINDOWS or window in rows:
+            raise CalibrationError(f"{path} line {number}: window {window} out of range or given twice")
+        if row["preset_en"] > 1 or row["code"] > 15 or row["step_bit"] not in (1, 2, 4, 8) \
+                or row["count_below"] > 2047 or row["count_above"] > 2047:
+            raise CalibrationError(f"{path} line {number}: a register value out of range")
+        if (window == 0) == bool(row["preset_en"]):
+            raise CalibrationError(f"{path} line {number}: only window 0 runs from reset")
+        if row["preset_en"] and row["step_bit"] != 8 >> window:
+            raise CalibrationError(f"{path} line {number}: window {window} trials bit {3 - window}")
+        rows[window] = row
+    if sorted(rows) != list(range(WINDOWS)):
+        raise CalibrationError(f"{path}: needs windows 0 to {WINDOWS - 1}")
+    return rows
+
+
+def sim_command(window, row, out):
+    command = ["signoff", "sim", "bench/calibrate.toml", "calibrate", "--corner", "tt", "--samples", "0",
+               "--out", str(out), "-j", "1", "--at", f"window={window}",
+               "--at", f"preset_en={row['preset_en']}", "--at", f"preset_code={row['code']}",
+               "--at", f"preset_step={row['step_bit']}", "--at", f"preset_below={row['count_below']}",
+               "--at", f"preset_above={row['count_above']}"]
+    return command
+
+
+def run_windows(rows, windows, out):
+    """Every window at once, each in its own folder and on one thread."""
+    processes = {}
+    for window in windows:
+        folder = out / f"window_{window}"
+        log = open(out / f"window_{window}.log", "w")
+        processes[window] = (subprocess.Popen(sim_command(window, rows[window], folder), stdout=log,
+                                              stderr=subprocess.STDOUT), log)
+    failed = []
+    for window, (process, log) in processes.items():
+        if process.wait() != 0:
+            failed.append(window)
+        log.close()
+    return failed
+
+
+def run_log(out, window):
+    logs = sorted((out / f"window_{window}" / "spec" / "calibrate").glob("*/run.log"))
+    if len(logs) != 1:
+        raise CalibrationError(f"window {window}: expected one run log under {out / f'window_{window}'}, "
+                               f"found {len(logs)}")
+    return logs[0].read_text(errors="replace")
+
+
+def registers(match):
+    code, step_bit, below, above = match.groups()[:4]
+    return {"code": int(code), "step_bit": int(step_bit, 2), "count_below": int(below),
+            "count_above": int(above)}
+
+
+def parse_run(text, window):
+    """Presets, the registers after the window's step, its count and the
+    figures of one run's log. The log holds carriage returns from ngspice's
+    progress lines."""
+    lines = text.replace("\r", "\n").splitlines()
+    presets = [registers(m) for m in map(PRESET_LINE.search, lines) if m]
+    steps = [m for m in map(STEP_LINE.search, lines) if m]
+    done = [int(m.group(1)) for m in map(DONE_LINE.search, lines) if m]
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CalibrationError(f"window {window}: unreadable figure line {line.strip()!r}")
+    if len(presets) != (1 if window else 0):
+        raise CalibrationError(f"window {window}: {len(presets)} preset lines in the log")
+    # A window from reset passes through no other step, so its first step line is its own.
+    if not steps:
+        raise CalibrationError(f"window {window}: the step never ended in the log")
+    needed = ["trial_code", "f_vco_ghz"]
+    if window == WINDOWS - 1:
+        needed += ["ready_us", "final_code", "f_lo_mhz", "lo_over_8_clk_ppm"]
+        if len(done) != 1:
+            raise CalibrationError(f"window {window}: the search did not end once in the log")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise CalibrationError(f"window {window}: no {', '.join(missing)} in the log")
+    result = {"presets": presets[0] if presets else None, "after": registers(steps[0]),
+              "count": int(steps[0].group(5)), "figures": figures, "done": done[0] if done else None}
+    return result
+
+
+def check_chain(rows, results):
+    """Each run's presets must be those of the path, and each window's
+    registers at its end those that the next run preset."""
+    breaks = []
+    for window in range(1, WINDOWS):
+        wanted = {name: rows[window][name] for name in REGISTERS}
+        if results[window]["presets"] != wanted:
+            breaks.append(f"window {window} preset {results[window]['presets']}, the path gives {wanted}")
+    for window in range(WINDOWS - 1):
+        after = results[window]["after"]
+        for name in REGISTERS:
+            preset = rows[window + 1][name]
+            if after[name] != preset:
+                breaks.append(f"window {window} ended with {name} {after[name]}, window {window + 1} "
+                              f"preset {preset}")
+    return breaks
+
+
+def decision(window, rows, result):
+    """Kept or rejected, and the margin in counts from the threshold."""
+    trial = rows[window]["code"] | rows[window]["step_bit"]
+    kept = result["after"]["code"] & rows[window]["step_bit"] != 0
+    return trial, kept, (THRESHOLD - result["count"]) if kept else (result["count"] - THRESHOLD)
+
+
+def record(rows, results, breaks):
+    lines = [f"# Transistor calibration at {TARGET_MHZ} MHz, tt", "",
+             "| Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) |",
+             "|---|---|---|---|---|---|"]
+    for window in range(WINDOWS):
+        result = results[window]
+        trial, kept, margin = decision(window, rows, result)
+        if int(result["figures"]["trial_code"]) != trial:
+            raise CalibrationError(f"window {window}: the band read {result['figures']['trial_code']:g}, "
+                                   f"the trial is code {trial}")
+        lines.append(f"| {window} | {trial} | {result['count']} | {'kept' if kept else 'rejected'} | "
+                     f"{margin:.3f} | {result['figures']['f_vco_ghz']:.5f} |")
+    last = results[WINDOWS - 1]
+    after = last["after"]
+    sum_margin = 2 * THRESHOLD - (after["count_below"] + after["count_above"])
+    search_us = last["figures"]["ready_us"] + (WINDOWS - 1) * STEP_CYCLES * REF_PERIOD_US
+    lines += ["",
+              f"- final code {last['done']} (band read {last['figures']['final_code']:g} after ready)",
+              f"- nearer-code decision: counts {after['count_below']} + {after['count_above']}, "
+              f"{sum_margin:.3f} counts below twice the threshold" if after["code"] else
+              f"- code-0 rule decided the last step",
+              f"- search time {search_us:.4f} us from enable (the last run's {last['figures']['ready_us']:.4f} us "
+              f"plus {WINDOWS - 1} steps of {STEP_CYCLES} reference cycles)",
+              f"- LO {last['figures']['f_lo_mhz']:.3f} MHz at vtune = VDD/2, "
+              f"{last['figures']['lo_over_8_clk_ppm']:.1f} ppm from 8 x clk_count",
+              "- chain held" if not breaks else "- chain broken: " + "; ".join(breaks)]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("path", help="table of the registers that each window presets")
+    parser.add_argument("--out", type=Path, required=True, help="folder for the runs and the record")
+    parser.add_argument("--windows", default="0,1,2,3", help="windows to run, the others read from --out")
+    parser.add_argument("--no-run", action="store_true", help="only read the runs already in --out")
+    args = parser.parse_args(argv)
+    try:
+        rows = read_path(args.path)
+        windows = [int(window) for window in args.windows.split(",")]
+        if any(window not in rows for window in windows):
+            raise CalibrationError(f"--windows {args.windows}: not among 0 to {WINDOWS - 1}")
+        args.out.mkdir(parents=True, exist_ok=True)
+        if not args.no_run:
+            failed = run_windows(rows, windows, args.out)
+            if failed:
+                raise CalibrationError(f"the run of window {', '.join(map(str, failed))} failed, "
+                                       f"see {args.out}")
+        results = {window: parse_run(run_log(args.out, window), window) for window in range(WINDOWS)}
+        breaks = check_chain(rows, results)
+        text = record(rows, results, breaks)
+    except CalibrationError as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        return 1
+    (args.out / "record.md").write_text(text)
+    print(text, end="")
+    return 0 if not breaks else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
