@@ -105,3 +105,6 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - The tank noise of the long calibration record was first written as PWL sources that end after 150 ns. ngspice searches a PWL source's points at every evaluation, and the run took about 3.5 CPU seconds for each ns. The bench now keeps the shared trrandom sources and silences them with `alter` once both oscillators run, which also removes their breakpoints.
 - The step was chosen from the VCO frequency of a wake at band 8 and tt: against 2 ps, 3 ps read 0.033% low, 4 ps 0.09% and 6 ps 0.24%. One count is about 0.1%, so the calibration runs at 3 ps.
+- One continuous run of the whole 13.45 us search needs 11 to 13 CPU hours at 3 ps, more than a working session, and the first run closed only its first window. The search now runs as four count windows side by side, each a wake of its own in which the bench's wrapper of the logic presets the search registers that the earlier windows leave.
+- The step had been judged against 2 ps, which is itself slow. Against a 1 ps trapezoidal run of a 60 ns wake at band 8, 3 ps reads the VCO 0.055% low (0.52 of a count), not a third of a count. Gear of order 3 read lower still (0.23% at 3 ps and 0.48% at 4 ps), so the calibration stays on the trapezoidal rule at 3 ps.
+- The first calibration wrapper took its 31 preset bits and the logic's 21 inputs in one 52-bit input port, and the presets never reached the logic: the Icarus bridge of d_cosim set the bits above 32 to x and z. The presets now come in a port of their own, and tests/test_calibrate_cosim.py runs the wrapper alone through d_cosim and checks the preset band.
