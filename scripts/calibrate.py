@@ -187,8 +187,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("path", help="table of the registers that each window presets")
     parser.add_argument("--out", type=Path, required=True, help="folder for the runs and the record")
-    parser.add_argument("--windows", default="0,1,2,3", help="windows to run, the others read from --out")
-    parser.add_argument("--no-run", action="store_true", help="only read the runs already in --out")
+    parser.add_argument("--windows", default="0,1,2,3", help="windows to run in --out")
+    parser.add_argument("--no-run", action="store_true", help="only read the runs already made")
+    parser.add_argument("--others", type=Path, help="folder of the windows not in --windows, if not --out")
     args = parser.parse_args(argv)
     try:
         rows = read_path(args.path)
@@ -201,7 +202,9 @@ def main(argv=None):
             if failed:
                 raise CalibrationError(f"the run of window {', '.join(map(str, failed))} failed, "
                                        f"see {args.out}")
-        results = {window: parse_run(run_log(args.out, window), window) for window in range(WINDOWS)}
+        results = {window: parse_run(run_log(args.out if window in windows or not args.others else args.others,
+                                             window), window)
+                   for window in range(WINDOWS)}
         breaks = check_chain(rows, results)
         text = record(rows, results, breaks)
     except CalibrationError as error:
