@@ -11,6 +11,9 @@ WINDOWS = 4
 REF_PERIOD_US = 0.03125
 STEP_CYCLES = 105                       # settle, count and read of one search step
 THRESHOLD = 100 * TARGET_MHZ / 256      # count at the target, 953.125 edges
+# The 3 ps trapezoidal step reads the VCO 0.055% low against 1 ps, in a 60 ns
+# wake at band 8 (make calibrate-step, commit bc6e462): 0.52 of a count here.
+STEP_COUNT_ERROR = 0.52
 FIELDS = ("preset_en", "code", "step_bit", "count_below", "count_above")
 REGISTERS = ("code", "step_bit", "count_below", "count_above")
 
@@ -158,27 +161,40 @@ def record(rows, results, breaks):
     lines = [f"# Transistor calibration at {TARGET_MHZ} MHz, tt", "",
              "| Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) |",
              "|---|---|---|---|---|---|"]
+    close = []
     for window in range(WINDOWS):
         result = results[window]
         trial, kept, margin = decision(window, rows, result)
         if int(result["figures"]["trial_code"]) != trial:
             raise CalibrationError(f"window {window}: the band read {result['figures']['trial_code']:g}, "
                                    f"the trial is code {trial}")
+        if margin < STEP_COUNT_ERROR:
+            close.append(f"window {window}")
         lines.append(f"| {window} | {trial} | {result['count']} | {'kept' if kept else 'rejected'} | "
                      f"{margin:.3f} | {result['figures']['f_vco_ghz']:.5f} |")
     last = results[WINDOWS - 1]
     after = last["after"]
-    sum_margin = 2 * THRESHOLD - (after["count_below"] + after["count_above"])
+    total = after["count_below"] + after["count_above"]
+    if after["code"]:
+        # code + 1 is chosen when the two bracketing counts sum to at most twice the threshold
+        sum_margin = abs(2 * THRESHOLD - total)
+        if sum_margin < 2 * STEP_COUNT_ERROR:
+            close.append("the nearer-code decision")
+        nearer = (f"- nearer-code decision: counts {after['count_below']} + {after['count_above']} = {total} "
+                  f"against {2 * THRESHOLD:g}, margin {sum_margin:.3f} counts")
+    else:
+        nearer = "- the code-0 rule decided the last step"
     search_us = last["figures"]["ready_us"] + (WINDOWS - 1) * STEP_CYCLES * REF_PERIOD_US
     lines += ["",
               f"- final code {last['done']} (band read {last['figures']['final_code']:g} after ready)",
-              f"- nearer-code decision: counts {after['count_below']} + {after['count_above']}, "
-              f"{sum_margin:.3f} counts below twice the threshold" if after["code"] else
-              f"- code-0 rule decided the last step",
+              nearer,
               f"- search time {search_us:.4f} us from enable (the last run's {last['figures']['ready_us']:.4f} us "
               f"plus {WINDOWS - 1} steps of {STEP_CYCLES} reference cycles)",
               f"- LO {last['figures']['f_lo_mhz']:.3f} MHz at vtune = VDD/2, "
               f"{last['figures']['lo_over_8_clk_ppm']:.1f} ppm from 8 x clk_count",
+              f"- step error {STEP_COUNT_ERROR} of a count; "
+              + ("every decision is further from its threshold" if not close else
+                 "closer than that, to be run again at a finer step: " + ", ".join(close)),
               "- chain held" if not breaks else "- chain broken: " + "; ".join(breaks)]
     return "\n".join(lines) + "\n"
 
