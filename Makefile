@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic model flow layout layout-plot wake plots crossings lockedges calibrate calibrate-step test test-scripts signoff clean
+.PHONY: all netlists logic model flow layout layout-plot wake plots crossings lockedges calibrate calibrate-chain calibrate-step test test-scripts signoff clean
 
 all: netlists logic layout
 
@@ -142,6 +142,11 @@ $(BUILD)/calibrate/calibrate_chain.vvp: $(CHAIN_SOURCES)
 
 calibrate: all $(BUILD)/calibrate/calibrate_chain.vvp
 	$(PYTHON) scripts/calibrate.py bench/calibrate_path.txt --out $(BUILD)/calibrate
+
+# The chained windows against the continuous search, around the model at every
+# corner and target; the script tests run it too.
+calibrate-chain:
+	$(PYTHON) scripts/calibrate_chain.py --out $(BUILD)/calibrate_chain
 
 # Outside CI: the integration study that sets the calibration's step, a 60 ns
 # wake at band 8 against a 1 ps trapezoidal reference.

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import calibrate_chain
+
 TARGET_MHZ = 2440
 WINDOWS = 4
 REF_PERIOD_US = 0.03125
@@ -51,6 +53,8 @@ def read_path(path):
             raise CalibrationError(f"{path} line {number}: a register value out of range")
         if (window == 0) == bool(row["preset_en"]):
             raise CalibrationError(f"{path} line {number}: only window 0 runs from reset")
+        if window == 0 and (row["code"], row["step_bit"], row["count_below"], row["count_above"]) != (0, 8, 0, 0):
+            raise CalibrationError(f"{path} line {number}: window 0 starts from the reset values 0 8 0 0")
         if row["preset_en"] and row["step_bit"] != 8 >> window:
             raise CalibrationError(f"{path} line {number}: window {window} trials bit {3 - window}")
         rows[window] = row
@@ -132,14 +136,47 @@ def parse_run(text, window):
     return result
 
 
+def expected_after(preset, count):
+    """The search registers after a step that starts from these registers and
+    counts this many edges, as READ sets them."""
+    kept = count <= THRESHOLD
+    return {"code": preset["code"] | preset["step_bit"] if kept else preset["code"],
+            "step_bit": preset["step_bit"] >> 1,
+            "count_below": count if kept else (preset["count_above"] if preset["code"] == 0
+                                               else preset["count_below"]),
+            "count_above": preset["count_above"] if kept else count}
+
+
+def expected_final(after):
+    """The code that DECIDE chooses from the registers after the last step."""
+    code, below, above = after["code"], after["count_below"], after["count_above"]
+    if code == 15:
+        return 15
+    if code == 0:
+        # code 0 was never counted: chosen when the target lies below code 1
+        # by more than half of the step from code 1 to 2
+        return 1 if 3 * above - below <= 2 * THRESHOLD else 0
+    return code + 1 if below + above <= 2 * THRESHOLD else code
+
+
 def check_chain(rows, results):
-    """Each run's presets must be those of the path, and each window's
-    registers at its end those that the next run preset."""
+    """Each run's presets must be those of the path, each window's registers
+    at its end those that its presets and its count give (a preset that did
+    not take shows here), and those that the next run preset."""
     breaks = []
+    for window in range(WINDOWS):
+        start = {name: rows[window][name] for name in REGISTERS}
+        wanted = expected_after(start, results[window]["count"])
+        if results[window]["after"] != wanted:
+            breaks.append(f"window {window} ended with {results[window]['after']}, its presets and count "
+                          f"{results[window]['count']} give {wanted}")
     for window in range(1, WINDOWS):
         wanted = {name: rows[window][name] for name in REGISTERS}
         if results[window]["presets"] != wanted:
             breaks.append(f"window {window} preset {results[window]['presets']}, the path gives {wanted}")
+    last = results[WINDOWS - 1]
+    if last["done"] != expected_final(last["after"]):
+        breaks.append(f"the search ended on code {last['done']}, its registers give {expected_final(last['after'])}")
     for window in range(WINDOWS - 1):
         after = results[window]["after"]
         for name in REGISTERS:
@@ -157,10 +194,20 @@ def decision(window, rows, result):
     return trial, kept, (THRESHOLD - result["count"]) if kept else (result["count"] - THRESHOLD)
 
 
-def record(rows, results, breaks):
+def model_path(folder):
+    """The model's continuous search at the target at tt, step by step."""
+    try:
+        compiled = calibrate_chain.compile_bench(calibrate_chain.ROOT / "bench" / "calibrate_chain.sv", folder)
+        output, _ = calibrate_chain.simulate(compiled, "tt", 1.8, TARGET_MHZ, TARGET_MHZ, folder)
+        return calibrate_chain.read_log(output, TARGET_MHZ, TARGET_MHZ)[2]
+    except calibrate_chain.BenchError as error:
+        raise CalibrationError(f"model path: {error}")
+
+
+def record(rows, results, breaks, model):
     lines = [f"# Transistor calibration at {TARGET_MHZ} MHz, tt", "",
-             "| Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) |",
-             "|---|---|---|---|---|---|"]
+             "| Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) | Model trial, count |",
+             "|---|---|---|---|---|---|---|"]
     close = []
     for window in range(WINDOWS):
         result = results[window]
@@ -171,7 +218,8 @@ def record(rows, results, breaks):
         if margin < STEP_COUNT_ERROR:
             close.append(f"window {window}")
         lines.append(f"| {window} | {trial} | {result['count']} | {'kept' if kept else 'rejected'} | "
-                     f"{margin:.3f} | {result['figures']['f_vco_ghz']:.5f} |")
+                     f"{margin:.3f} | {result['figures']['f_vco_ghz']:.5f} | "
+                     f"{model[window]['trial']}, {model[window]['count']} |")
     last = results[WINDOWS - 1]
     after = last["after"]
     total = after["count_below"] + after["count_above"]
@@ -222,7 +270,9 @@ def main(argv=None):
                                              window), window)
                    for window in range(WINDOWS)}
         breaks = check_chain(rows, results)
-        text = record(rows, results, breaks)
+        model_folder = args.out / "model"
+        model_folder.mkdir(exist_ok=True)
+        text = record(rows, results, breaks, model_path(model_folder))
     except CalibrationError as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

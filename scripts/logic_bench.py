@@ -21,7 +21,7 @@ class BenchError(Exception):
 
 def figure_of(text, name):
     """The one count printed as 'name = N'; a missing, repeated or garbled line fails."""
-    lines = [line.strip() for line in text.splitlines() if line.strip().startswith(name)]
+    lines = [line.strip() for line in text.splitlines() if re.match(rf"{name}\b", line.strip())]
     if not lines:
         raise BenchError(f"no {name} in the log")
     if len(lines) > 1:
