@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. The table keeps each failing case they showed, how
 we handle it now, and the run that covers it. A second pass over the plan added
 R9 and R10. R11 to R22 come from the review of the first cut on transistors and
-of the plan revised after it.
+of the plan revised after it. R23, R30 and R31 come from the review of the
+macro with its model, search and flow, and concern the transistor calibration.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +215,38 @@ of the plan revised after it.
        40 ps, and lockrange starts enabled from its operating point. The
        benches now take about 124 CPU minutes, timed two at a time.
      - the CPU table and the CI time in the README.
+   * - R23
+     - One continuous calibration run of the whole macro on transistors needs
+       11 to 13 CPU hours at a 3 ps step, more than a working session, and
+       the first run closed only its first of four count windows.
+     - high
+     - The search runs as four count windows side by side, each a wake of the
+       whole macro in which the bench's wrapper of the logic presets the
+       search registers that the earlier windows leave. Each window is about
+       3.5 us of record and finishes within a session.
+     - ``make calibrate``, its record beside the model's path at 2440 MHz in
+       the README.
+   * - R30
+     - A chain that presets only the decisions, or presets at reset release,
+       decides its last step by construction: DECIDE reads both counts, and
+       the search clears code and step_bit while the synchroniser runs.
+     - high
+     - The wrapper forces code, step_bit, count_below and count_above on the
+       first falling reference edge after searching rises and releases them
+       a cycle later, inside WAIT. scripts/calibrate.py checks that each
+       window's registers at its end follow from its presets and its count,
+       that the last window's code follows from its registers, and that each
+       window's end equals the next window's presets.
+     - ``make calibrate-chain``: the chain around the model at every target
+       and corner. No band differs where every decision of the continuous
+       search was more than a count's resolution from its threshold; a copy
+       that leaves count_below unset fails. tests/test_calibrate.py.
+   * - R31
+     - The 3 ps step was judged against 2 ps, which is itself slow.
+     - low
+     - An integration study against a 1 ps trapezoidal reference: 3 ps reads
+       the VCO 0.055% low (0.52 of a count), 4 ps 0.113%, and Gear of order 3
+       0.23% at 3 ps, so the calibration stays on the trapezoidal rule at
+       3 ps. The record states that error and names any decision closer to
+       its threshold than it.
+     - ``make calibrate-step``, the study's table in the README.
