@@ -117,6 +117,8 @@ def read_log(text, first_mhz, last_mhz):
 
 
 def compile_bench(wrapper, folder):
+    # the tools run inside the folder, so every path given them is absolute
+    folder = Path(folder).resolve()
     compiled = folder / "calibrate_chain_tb.vvp"
     sources = [ROOT / "bench" / "calibrate_chain_tb.sv", wrapper, ROOT / "rtl" / "ocalock_ctrl.sv",
                ROOT / "model" / "ocalock_analog.sv"]
@@ -129,6 +131,7 @@ def compile_bench(wrapper, folder):
 
 
 def simulate(compiled, corner, vdd, first_mhz, last_mhz, folder):
+    folder = Path(folder).resolve()
     params = ROOT / "model" / f"params_{corner}.txt"
     if not params.is_file():
         raise BenchError(f"missing {params}")

@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases" / "calibrate"
 
 def log(window):
     # Read as bytes, because text mode would turn the carriage returns into newlines.
-    return (CASES / f"window_{window}.log").read_bytes().decode()
+    return (CASES / f"window_{window}.txt").read_bytes().decode()
 
 
 def rows():
@@ -244,3 +244,10 @@ def test_windows_are_read_from_two_folders(tmp_path, capsys):
 def test_missing_run_fails(tmp_path, capsys):
     assert calibrate.main([str(CASES / "path.txt"), "--out", str(tmp_path), "--no-run"]) == 1
     assert "window 0: expected one run log" in capsys.readouterr().err
+
+
+def test_model_path_runs_in_a_folder_given_relative(tmp_path, monkeypatch):
+    # make calibrate names its folder relative to the project
+    monkeypatch.chdir(tmp_path)
+    Path("model").mkdir()
+    assert calibrate.model_path(Path("model")) == MODEL
