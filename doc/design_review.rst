@@ -223,9 +223,11 @@ macro with its model, search and flow, and concern the transistor calibration.
      - The search runs as four count windows side by side, each a wake of the
        whole macro in which the bench's wrapper of the logic presets the
        search registers that the earlier windows leave. Each window is about
-       3.5 us of record and finishes within a session.
-     - ``make calibrate``, its record beside the model's path at 2440 MHz in
-       the README.
+       3.5 us of record; on commit ed87796 the four took 25 to 27 CPU minutes
+       each, side by side.
+     - ``make calibrate`` on commit ed87796: band 9 as the model's, the chain
+       held, every decision further from its threshold than the step's
+       error; its record beside the model's path at 2440 MHz in the README.
    * - R30
      - A chain that presets only the decisions, or presets at reset release,
        decides its last step by construction: DECIDE reads both counts, and

@@ -93,9 +93,41 @@ The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_s
 
 ### Transistor calibration
 
-`make calibrate` runs one band search of the whole macro on transistors at tt (the logic in d_cosim, target 2440 MHz, 13.45 us at a 3 ps step), outside CI. For the same target at tt the model chooses band 9 (its span 4.821 to 4.979 GHz), ready rises 13.32 us after enable, and with vtune at 0.9 V the LO runs at 2446.3 MHz. A 160 ns scratch run of the calibration deck (band 8 from reset, vctl held at the replica level) read the LO at 2425.86 MHz, 0.10% below the model's 2428.2 MHz, of which the 3 ps step accounts for 0.03%.
+`make calibrate` runs the band search of the whole macro on transistors at tt for a target of 2440 MHz, outside CI: every block as in the wake bench with the drawn core extracted, the logic in Icarus through d_cosim, band_ovr_en low and vtune = 0.9 V, at a 3 ps trapezoidal step (bench/calibrate.sp). The search runs as four chained count windows, by the method of the architecture's section Transistor calibration. Each window is a wake of its own from enable, in which the bench's wrapper of the logic (bench/calibrate_chain.sv, never the RTL) presets the search registers code, step_bit, count_below and count_above once searching is high, to what the earlier windows left (bench/calibrate_path.txt). The logic then settles, counts its window on the transistor clk_count and decides. The four windows run side by side, and scripts/calibrate.py checks that each window's registers at its end are those that its presets and count give and those that the next window preset, then writes the record beside the model's own search at the same target.
 
-The transistor run has not finished. It was started on 2026-12-21 at 09:20 with bench/calibrate.sp as committed and the RTL of commit 4682144 (a later change only splits a bit select into its own wire). It closed its first count window at about 12:40, after about 170 CPU minutes: code 8, 947 clk_count edges in the window, f_VCO 4.852 GHz. The model has code 8 at the held level at 4.8565 GHz, or 948.5 counts. Since 256 x 947 = 242432 is at most 100 x 2440, bit 3 was kept, as in the model's search. A scratch wake deck at 3 ps with the noise silenced ran at 3.6 CPU seconds a ns, so the whole 13.45 us record needs 11 to 13 CPU hours, more than one working session on this machine, and the run was stopped at the end of the session. The same deck at a 6 ps step, whose VCO reads 0.24% low (about 2 counts), closed its first window after about 100 CPU minutes on code 8 with 945 edges and f_VCO 4.842 GHz. Each run appends a line to calibrate_steps.txt in its run folder as a window closes. Until a run has finished, the calibration stays open in signoff/pending.
+Record of `make calibrate` on commit ed87796, 2026-12-21 (four runs side by side on 8 cores, 25 CPU minutes for each of windows 0 to 2 and 27 for window 3, 27 minutes of wall time):
+
+| Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) | Model trial, count |
+|---|---|---|---|---|---|---|
+| 0 | 8 | 948 | kept | 5.125 | 4.85198 | 8, 949 |
+| 1 | 12 | 981 | rejected | 27.875 | 5.02570 | 12, 983 |
+| 2 | 10 | 964 | rejected | 10.875 | 4.93686 | 10, 966 |
+| 3 | 9 | 956 | rejected | 2.875 | 4.89384 | 9, 956 |
+
+- The search ends on band 9, as the model's: the nearer-code decision reads 948 + 956 = 1904 counts against 1906.25, a margin of 2.25 counts.
+- Search time 13.3147 us from enable: the last window's ready at 3.4710 us plus three steps of 105 reference cycles. The model bench gives 13.32 us for every target (clean-clone CI run of commit 7171aa4).
+- LO 2444.27 MHz at vtune = 0.9 V on band 9, 0.084% below the model's 2446.32 MHz (the model's equation with model/params_tt.txt, computed here), and clk_count x 8 equals the LO to the measurement's resolution.
+- The 3 ps step reads the VCO 0.055% low, 0.52 of a count (the step study below). Every decision lies further than that from its threshold.
+- The chain held: each window's registers at its end equal those that the next window preset, and the last window's decision is the one that its registers give.
+
+The model's column is its continuous search at 2440 MHz with model/params_tt.txt (scripts/calibrate_chain.py, run by `make calibrate`). The transistor counts sit 0 to 2 below the model's, 0.08 to 0.12% in frequency, of which the step accounts for about 0.055%.
+
+The first chained run, on commit 1b32e8a the same day, broke its chain: its path preset count_below to 947, the count of code 8 in an earlier continuous run, and window 0 from reset counted 948 (947.65 edges' worth at 4.85198 GHz). In that run windows 2 and 3 also ran twice, with count_above presets one count apart (982 and 981, 964 and 965), and each pair counted the same (964 and 956), as it must where the registers do not reach the analog macro. Its path and decisions were those above, with count_below 947. The path now takes each preset from what the window before it left in that run, and all four windows were run again for the record above.
+
+The step comes from `make calibrate-step` on commit bc6e462: a 60 ns wake at band 8 and tt, VCO frequency over 36 to 57 ns against a 1 ps trapezoidal reference (eight runs side by side on 8 cores, so the times are only relative):
+
+| Method and step | f_VCO (GHz) | Error | In counts | Lock (ns) | Time of run |
+|---|---|---|---|---|---|
+| trapezoidal 1 ps (reference) | 4.84878 | | | 20.25 | 530 s |
+| trapezoidal 2 ps | 4.84769 | -0.023% | -0.21 | 21.07 | 261 s |
+| trapezoidal 3 ps (chosen) | 4.84613 | -0.055% | -0.52 | 19.98 | 212 s |
+| trapezoidal 4 ps | 4.84332 | -0.113% | -1.07 | 21.50 | 167 s |
+| Gear order 3, 3 ps | 4.83763 | -0.230% | -2.19 | 19.59 | 202 s |
+| Gear order 3, 4 ps | 4.82566 | -0.477% | -4.54 | 22.57 | 156 s |
+
+`make calibrate-chain` proves the chained wrapper around the model first. For every target from 2400 to 2483 MHz at each corner it runs the model's continuous search and, beside it, the four chained windows, each a fresh wake whose presets are what the chained window before it left, and compares the two. On commit ed87796 (2026-12-21, 21 CPU seconds for the three corners) every preset took and every window's registers matched the next window's presets; where both searches tried the same code, their counts differed by at most one. The chained band differed from the continuous one at 7 (tt), 6 (slow) and 3 (fast) of the 84 targets, each where a continuous decision lies within a count's resolution of its threshold: the model's clk_count keeps its phase across a power-down, so a fresh window may count one edge more or fewer. None differed beyond that resolution. The script tests keep the strict case, the chained band equal to the continuous band at every target, as a listed miss that does not fail CI.
+
+A window of 3.48 us took 25 CPU minutes here, about 0.43 CPU seconds a ns. One continuous run of the whole search had been estimated at 11 to 13 CPU hours from earlier, slower runs (doc/failures.md); at the present rate it would take about 100 CPU minutes, but no continuous run was made on the present deck.
 
 ### Lock edges, crossed corners, power-down and peak voltages
 
@@ -155,7 +187,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 - `make wake` runs the main job: the whole macro wakes at band 8 at the typical corner, and it prints the VCO frequency, the LO frequency and the lock time.
 - `make test` builds everything from source (leaf netlists, logic, the drawn core's GDS and its extraction), runs `signoff run` on each configuration in signoff/ (ocalock.toml of kind models and vco_core.toml of kind analog), runs the tests of the measurement scripts and prints `signoff/pending`. The flow bench runs the stock OpenROAD flow itself, or reuses the routed design if `make flow` has built it. CI (`.ci/run`) installs what it uses and calls it.
 - `make model` compiles the real-number model, and `make flow` runs the logic through the stock flow.
-- `make calibrate`, `make crossings` and `make lockedges` are recorded by hand, never in CI.
+- `make calibrate`, `make calibrate-step`, `make crossings` and `make lockedges` run outside CI, and their results are recorded here and in the datasheet with the runs that made them. `make calibrate-chain` is also run by the script tests.
 
 ## Layout of the repository
 

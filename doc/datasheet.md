@@ -234,11 +234,35 @@ The VCO's off bank plates rest at VDD - Vt instead of VDD. The bank inverters of
 
 ### Transistor calibration
 
-`make calibrate` runs one band search of the whole macro on transistors at tt: every block as in the wake bench with the drawn core extracted, the logic in Icarus through d_cosim, band_ovr_en low, lo_mhz = 2440 and vtune = 0.9 V, for 13.45 us. The tank noise is silenced with `alter` after 150 ns, once both oscillators run. The step is 3 ps. Against the 2 ps of the wake bench, 3 ps read the VCO 0.033% low in a 60 ns wake at band 8 (a third of a count), 4 ps 0.09% and 6 ps 0.24%. The run stops after each count window and appends the step's code, the clk_count edges in the window and the VCO frequency to calibrate_steps.txt, so a run cut short still leaves its finished steps.
+`make calibrate` runs the band search of the whole macro on transistors at tt, target 2440 MHz, outside CI: every block as in the wake bench with the drawn core extracted, the logic in Icarus through d_cosim, band_ovr_en low, vtune = 0.9 V and a 3 ps trapezoidal step. The tank noise is silenced with `alter` after 150 ns, once both oscillators run. The search runs as four chained count windows, each a wake of its own in which the bench's wrapper of the logic presets the search registers to what the earlier windows left; the chain holds only if every window ends with the registers that the next one preset.
 
-For the same target at tt the model chooses band 9 (its span 4.821 to 4.979 GHz), ready rises 13.32 us after enable, and with vtune at 0.9 V the LO runs at 2446.3 MHz. A 160 ns scratch run of the calibration deck (band 8 from reset, vctl held at the replica level) read the LO at 2425.86 MHz, 0.10% below the model's 2428.2 MHz, of which the 3 ps step accounts for 0.03%.
+Record of `make calibrate` on commit ed87796, 2026-12-21 (four runs side by side on 8 cores, 25 CPU minutes for each of windows 0 to 2 and 27 for window 3, 27 minutes of wall time):
 
-The transistor run has not finished. It was started on 2026-12-21 at 09:20 with bench/calibrate.sp as committed and the RTL of commit 4682144 (a later change only splits a bit select into its own wire). It closed its first count window at about 12:40, after about 170 CPU minutes: code 8, 947 clk_count edges in the window, f_VCO 4.852 GHz. The model has code 8 at the held level at 4.8565 GHz, or 948.5 counts. Since 256 x 947 = 242432 is at most 100 x 2440, bit 3 was kept, as in the model's search. A scratch wake deck at 3 ps with the noise silenced ran at 3.6 CPU seconds a ns, so the whole 13.45 us record needs 11 to 13 CPU hours, more than one working session on this machine, and the run was stopped at the end of the session. The same deck at a 6 ps step, whose VCO reads 0.24% low (about 2 counts), closed its first window after about 100 CPU minutes on code 8 with 945 edges and f_VCO 4.842 GHz. Each run appends a line to calibrate_steps.txt in its run folder as a window closes. Until a run has finished, the calibration stays open in signoff/pending.
+| Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) | Model trial, count |
+|---|---|---|---|---|---|---|
+| 0 | 8 | 948 | kept | 5.125 | 4.85198 | 8, 949 |
+| 1 | 12 | 981 | rejected | 27.875 | 5.02570 | 12, 983 |
+| 2 | 10 | 964 | rejected | 10.875 | 4.93686 | 10, 966 |
+| 3 | 9 | 956 | rejected | 2.875 | 4.89384 | 9, 956 |
+
+- The search ends on band 9, as the model's: the nearer-code decision reads 948 + 956 = 1904 counts against 1906.25, a margin of 2.25 counts.
+- Search time 13.3147 us from enable: the last window's ready at 3.4710 us plus three steps of 105 reference cycles. The model bench gives 13.32 us for every target (clean-clone CI run of commit 7171aa4).
+- LO 2444.27 MHz at vtune = 0.9 V on band 9, 0.084% below the model's 2446.32 MHz (the model's equation with model/params_tt.txt, computed here), and clk_count x 8 equals the LO to the measurement's resolution.
+- The 3 ps step reads the VCO 0.055% low, 0.52 of a count (the step study below). Every decision lies further than that from its threshold.
+- The chain held: each window's registers at its end equal those that the next window preset, and the last window's decision is the one that its registers give.
+
+The step comes from `make calibrate-step` on commit bc6e462: a 60 ns wake at band 8 and tt, VCO frequency over 36 to 57 ns against a 1 ps trapezoidal reference (eight runs side by side on 8 cores, so the times are only relative):
+
+| Method and step | f_VCO (GHz) | Error | In counts | Lock (ns) | Time of run |
+|---|---|---|---|---|---|
+| trapezoidal 1 ps (reference) | 4.84878 | | | 20.25 | 530 s |
+| trapezoidal 2 ps | 4.84769 | -0.023% | -0.21 | 21.07 | 261 s |
+| trapezoidal 3 ps (chosen) | 4.84613 | -0.055% | -0.52 | 19.98 | 212 s |
+| trapezoidal 4 ps | 4.84332 | -0.113% | -1.07 | 21.50 | 167 s |
+| Gear order 3, 3 ps | 4.83763 | -0.230% | -2.19 | 19.59 | 202 s |
+| Gear order 3, 4 ps | 4.82566 | -0.477% | -4.54 | 22.57 | 156 s |
+
+The README gives the first chained run, whose chain broke at one preset, and the proof of the chained wrapper around the model at every target and corner.
 
 ## CPU time of each bench
 

@@ -105,6 +105,9 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - The tank noise of the long calibration record was first written as PWL sources that end after 150 ns. ngspice searches a PWL source's points at every evaluation, and the run took about 3.5 CPU seconds for each ns. The bench now keeps the shared trrandom sources and silences them with `alter` once both oscillators run, which also removes their breakpoints.
 - The step was chosen from the VCO frequency of a wake at band 8 and tt: against 2 ps, 3 ps read 0.033% low, 4 ps 0.09% and 6 ps 0.24%. One count is about 0.1%, so the calibration runs at 3 ps.
-- One continuous run of the whole 13.45 us search needs 11 to 13 CPU hours at 3 ps, more than a working session, and the first run closed only its first window. The search now runs as four count windows side by side, each a wake of its own in which the bench's wrapper of the logic presets the search registers that the earlier windows leave.
+- One continuous run of the whole 13.45 us search was estimated at 11 to 13 CPU hours at 3 ps, from a rate of 3.6 CPU seconds a ns, more than a working session, and the first run closed only its first window after about 170 CPU minutes. The search now runs as four count windows side by side, each a wake of its own in which the bench's wrapper of the logic presets the search registers that the earlier windows leave. On the present deck a window of 3.48 us took 29 CPU minutes (about 0.5 CPU seconds a ns) on 2026-12-21; why the earlier runs were about six times slower was not found, and a continuous run on the present deck was not made.
 - The step had been judged against 2 ps, which is itself slow. Against a 1 ps trapezoidal run of a 60 ns wake at band 8, 3 ps reads the VCO 0.055% low (0.52 of a count), not a third of a count. Gear of order 3 read lower still (0.23% at 3 ps and 0.48% at 4 ps), so the calibration stays on the trapezoidal rule at 3 ps.
 - The first calibration wrapper took its 31 preset bits and the logic's 21 inputs in one 52-bit input port, and the presets never reached the logic: the Icarus bridge of d_cosim set the bits above 32 to x and z. The presets now come in a port of their own, and tests/test_calibrate_cosim.py runs the wrapper alone through d_cosim and checks the preset band.
+- The first chained run (commit 1b32e8a) broke its chain. Its path preset count_below to 947, the count of code 8 in the earlier continuous run, but window 0 from reset counted 948: the VCO ran at 4.85198 GHz, 947.65 edges a window, and a window counts the lower or the higher whole number with the phase at which it opens. The path now takes each preset from what the window before it left in that run (948, 981 and 964), and all four windows were run again.
+- `make calibrate` stopped before its record: it compiled the model's path into a folder given relative to the project, while iverilog ran inside that folder. The chain script now makes every folder absolute, and a script test runs the model's path from a relative folder.
+- The script tests of the calibration record read run logs named window_N.log from tests/cases, which the project's `*.log` ignore rule kept out of git, so 27 tests passed only in the tree that wrote them. The cases are now .txt files.
