@@ -26,7 +26,7 @@ The pins, operating conditions, sequences and every figure with its corner and s
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7171aa4 on 2026-12-21 (`signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c), except supply_current, whose bench was mended after that run (its figure comes from `signoff sim` of the mended supply bench at tt on 2026-12-21, in a copy of commit 7171aa4 under a path with capitals). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means transistors with the VCO core as Magic extracts it from the drawn layout (capacitance only, fingers merged), every other block a schematic with its wire estimates. The datasheet gives every row at each corner.
+The figures below come from the clean-clone CI run of commit 7171aa4 on 2026-12-21 (`signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c), except supply_current, whose bench was mended after that run (its figure comes from `signoff sim` of the mended supply bench at tt on 2026-12-21, in a copy of commit 7171aa4 under a path with capitals). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means transistors with the VCO core as Magic extracts it from the drawn layout (capacitance only, fingers merged), every other block a schematic with its wire estimates. The datasheet gives every row at each corner. The quiet clean-clone CI run of commit b022190 (see CPU time) gave the same figure for every row in its report, the one each row is judged on.
 
 | Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -156,7 +156,7 @@ Each is a patch in tests/faults/ applied to a copy of the project, whose first l
 
 ## CPU time
 
-Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on this 8-core machine. The older rows were taken two benches at a time with nothing else running. The rows of the new benches were taken on 2026-12-21 while the two transistor calibration runs and one or two other simulations shared the machine, so they may read up to a fifth high. The flow runs on two threads, as on a 2-core CI machine.
+Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on an earlier 8-core machine. The older rows were taken two benches at a time with nothing else running. The rows of the new benches were taken on 2026-12-21 while the two transistor calibration runs and one or two other simulations shared the machine, so they may read up to a fifth high. The flow runs on two threads, as on a 2-core CI machine.
 
 | Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
 |---|---|---|---|---|
@@ -172,7 +172,11 @@ Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` arou
 | logic | 29 s | 1, and 1 more for the logic fault | 1.0 | commit 7171aa4, beside 3 other simulations |
 | noise | 38 s | 1 | 0.6 | tt, commit 7db228b, quiet |
 
-The benches add up to about 166 CPU minutes, and the builds and script tests to about 4 more. That is over the 150 CPU minutes planned for CI. On a 2-core machine it comes to about 85 minutes of wall time, within the 120 minutes allowed, but without the planned margin. The clean-clone CI run of commit 7171aa4 took 38.6 minutes of wall time and 172.5 CPU minutes on 8 cores, while the two calibration runs and up to four other simulations shared the machine. What was tried to bring it down:
+The table's rows add up to about 166 CPU minutes, and the builds and script tests to about 4 more, but several rows were taken beside other simulations, and all of them on an earlier machine, slower than the one that made the runs below; they have not been measured again here.
+
+The quiet clean-clone CI run of commit b022190 on 2026-12-21 (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`, nothing else running) took 6 min 25 s of wall time and 29.8 CPU minutes (user and system) on this 8-core AMD EPYC machine. It ended in SIGNOFF PASS on both configurations, with 194 script tests passed and the one listed miss, and every figure in its report (the figure each row is judged on) equals the results table's. On this machine the benches run four to eight times faster than in the table: the startup bench at tt took 8.9 CPU seconds against the table's 39, with the same 9.05 ns. The architecture's section Budgets gives 97 CPU minutes (19 min 50 s on 8 cores) for a quiet clean-clone run of an earlier commit with the same benches on a slower machine, so CI stays within the 150 CPU minutes planned on either. On a 2-core machine its wall time comes to about half its CPU time while both cores stay busy; no run pinned to two cores was made here.
+
+What was tried to bring the table's figures down:
 - The model bench at a 3 ps step took only 5% less CPU time, and the flow at 30% core utilisation 9% less, so neither was kept.
 - Silencing the tank noise after 52 ns cut the wake run by about a quarter, but moved lock_ns at tt, band 8 from 24.8 to 21.1 ns, because the noise also moves the LO phase after lock. Every bench keeps its tank noise for the whole run.
 - Ending the wake record at 66 ns raised the divide error at slow, band 15 from 49.7 to 115.3 ppm, because fewer clk_count edges remain after lock.

@@ -266,7 +266,7 @@ The README gives the first chained run, whose chain broke at one preset, and the
 
 ## CPU time of each bench
 
-Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on an 8-core machine. The flow runs on two threads, as on a 2-core CI machine.
+Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on an earlier 8-core machine, several of them beside other simulations. The flow runs on two threads, as on a 2-core CI machine.
 
 | Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
 |---|---|---|---|---|
@@ -282,7 +282,7 @@ Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` arou
 | logic | 29 s | 1, and 1 more for the logic fault | 1.0 | commit 7171aa4, beside 3 other simulations |
 | noise | 38 s | 1 | 0.6 | tt, commit 7db228b, quiet |
 
-The benches add up to about 166 CPU minutes, with about 4 more for the builds and the script tests. The README's CPU section says what that means for CI.
+The benches add up to about 166 CPU minutes, with about 4 more for the builds and the script tests. The quiet clean-clone CI run of commit b022190 on 2026-12-21 took 29.8 CPU minutes and 6 min 25 s on a faster 8-core machine, where the same benches ran four to eight times faster than in the table; the README's CPU section says what that means for CI.
 
 ## Drawn VCO core
 
