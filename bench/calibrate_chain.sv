@@ -79,15 +79,19 @@ module calibrate_chain (
   localparam logic [2:0] READ = 3'd3;   // order of the search's state type
   localparam logic [2:0] DONE = 3'd5;
 
+  // A bench around the wrapper reads the registers on step_ended.
   logic [2:0] state_last;
+  event       step_ended;
 
   always @(negedge ctrl.clk_gated or negedge ctrl.areset_n) begin
     if (!ctrl.areset_n) begin
       state_last = 3'd0;
     end else begin
-      if (state_last == READ && ctrl.state != READ)
+      if (state_last == READ && ctrl.state != READ) begin
         $display("chain step code %0d step_bit %b count_below %0d count_above %0d count %0d at %0.3f ns",
                  ctrl.code, ctrl.step_bit, ctrl.count_below, ctrl.count_above, ctrl.count, $realtime);
+        -> step_ended;
+      end
       if (state_last != DONE && ctrl.state == DONE)
         $display("chain done code %0d at %0.3f ns", ctrl.code, $realtime);
       $fflush();

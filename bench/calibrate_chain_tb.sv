@@ -11,7 +11,6 @@ module calibrate_chain_tb;
   localparam int  DOWN_CYCLES    = 8;
   localparam int  STEP_LIMIT     = 200;      // reference cycles from a wake or a step to the next step
   localparam int  READY_LIMIT    = 20;       // reference cycles from the last step to ready
-  localparam logic [2:0] READ    = 3'd3;     // order of the search's state type
 
   real         vdd;
   real         vtune;
@@ -54,10 +53,9 @@ module calibrate_chain_tb;
   always #(REF_HALF_NS) clk_ref = ~clk_ref;
 
   // REGISTERS AT EACH STEP'S END
-  // Taken on the falling reference edge after READ, where the wrapper prints
-  // its step line. The trial is the band on which the window opened.
+  // Taken when the wrapper prints its step line. The trial is the band on
+  // which the window opened.
   logic [3:0]  window_trial;
-  logic [2:0]  state_last;
   int          steps;                       // steps ended in this wake
   logic [3:0]  after_trial [STEPS];
   logic [3:0]  after_code [STEPS];
@@ -68,26 +66,20 @@ module calibrate_chain_tb;
 
   always @(posedge `CTRL.window) window_trial = band;
 
-  always @(negedge clk_ref) begin
-    if (enable !== 1'b1) begin
-      state_last = 3'd0;
-    end else begin
-      if (state_last == READ && `CTRL.state != READ && steps < STEPS) begin
-        after_trial[steps] = window_trial;
-        after_code[steps]  = `CTRL.code;
-        after_step[steps]  = `CTRL.step_bit;
-        after_below[steps] = `CTRL.count_below;
-        after_above[steps] = `CTRL.count_above;
-        after_count[steps] = `CTRL.count;
-        // Icarus 13 misreads $isunknown of a value wider than 32 bits.
-        if ((^{window_trial, `CTRL.code, `CTRL.step_bit, `CTRL.count_below, `CTRL.count_above, `CTRL.count})
-            === 1'bx)
-          $fatal(1, "calibrate_chain_tb: unknown registers after a step at %0d MHz", lo_mhz);
-        steps++;
-      end
-      state_last = `CTRL.state;
+  always @(chain.step_ended)
+    if (steps < STEPS) begin
+      after_trial[steps] = window_trial;
+      after_code[steps]  = `CTRL.code;
+      after_step[steps]  = `CTRL.step_bit;
+      after_below[steps] = `CTRL.count_below;
+      after_above[steps] = `CTRL.count_above;
+      after_count[steps] = `CTRL.count;
+      // Icarus 13 misreads $isunknown of a value wider than 32 bits.
+      if ((^{window_trial, `CTRL.code, `CTRL.step_bit, `CTRL.count_below, `CTRL.count_above, `CTRL.count})
+          === 1'bx)
+        $fatal(1, "calibrate_chain_tb: unknown registers after a step at %0d MHz", lo_mhz);
+      steps++;
     end
-  end
 
   // PRESET CHECK
   // Between the wrapper's release and the first window the search leaves the

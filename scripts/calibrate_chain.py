@@ -120,7 +120,7 @@ def compile_bench(wrapper, folder):
     # the tools run inside the folder, so every path given them is absolute
     folder = Path(folder).resolve()
     compiled = folder / "calibrate_chain_tb.vvp"
-    sources = [ROOT / "bench" / "calibrate_chain_tb.sv", wrapper, ROOT / "rtl" / "ocalock_ctrl.sv",
+    sources = [ROOT / "bench" / "calibrate_chain_tb.sv", Path(wrapper).resolve(), ROOT / "rtl" / "ocalock_ctrl.sv",
                ROOT / "model" / "ocalock_analog.sv"]
     for path in sources:
         if not path.is_file():
@@ -164,9 +164,9 @@ def main(argv=None):
         if not FIRST_MHZ <= arguments.first_mhz <= arguments.last_mhz <= LAST_MHZ:
             raise BenchError(f"targets {arguments.first_mhz} to {arguments.last_mhz} MHz are not within "
                              f"{FIRST_MHZ} to {LAST_MHZ}")
-        folder = arguments.out.resolve()
+        folder = arguments.out
         folder.mkdir(parents=True, exist_ok=True)
-        compiled = compile_bench(arguments.wrapper.resolve(), folder)
+        compiled = compile_bench(arguments.wrapper, folder)
         for corner in corners:
             output, cpu_s = simulate(compiled, corner, supplies[corner], arguments.first_mhz, arguments.last_mhz,
                                      folder)

@@ -24,6 +24,9 @@ def test_presets_reach_the_logic_through_d_cosim(tmp_path):
     assert '"$ROOT/build/calibrate/calibrate_chain.vvp"' in wrapper
     (folder / "calibrate_ctrl.spice").write_text(
         wrapper.replace('"$ROOT/build/calibrate/calibrate_chain.vvp"', f'"{folder / "chain.vvp"}"'))
+    # the wrapper includes the product's pin buffers from ../spice
+    (tmp_path / "spice").mkdir()
+    shutil.copy(ROOT / "spice" / "ocalock_ctrl_pins.spice", tmp_path / "spice")
     shutil.copy(DECK, folder / "deck.sp")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr

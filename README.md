@@ -199,7 +199,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 |---|---|
 | xschem/ | leaf cells (bias, vco_core, vco_varactor, coil_1n, vco_buffer, ilfd, coil_4n, cml_div2, cml_to_cmos, tune_hold) |
 | layout/ | the Magic script that draws vco_core |
-| spice/ | levels above the leaves: vco, lo_core, divider_chain, the macro top ocalock and the d_cosim view of the logic |
+| spice/ | levels above the leaves: vco, lo_core, divider_chain, the macro top ocalock and the d_cosim view of the logic with its pin buffers, which the calibration bench shares |
 | rtl/ | ocalock_ctrl and its flat-vector wrapper for d_cosim |
 | model/ | the real-number model of the macro and its typical parameters |
 | flow/ | configuration, constraints and run script of the stock OpenROAD flow of the logic |
