@@ -109,6 +109,7 @@ Record of `make calibrate` on commit ed87796, 2026-12-21 (four runs side by side
 - LO 2444.27 MHz at vtune = 0.9 V on band 9, 0.084% below the model's 2446.32 MHz (the model's equation with model/params_tt.txt, computed here), and clk_count x 8 equals the LO to the measurement's resolution.
 - The 3 ps step reads the VCO 0.055% low, 0.52 of a count (the step study below). Every decision lies further than that from its threshold.
 - The chain held: each window's registers at its end equal those that the next window preset, and the last window's decision is the one that its registers give.
+- `make calibrate` on commit 71b8c8c, whose calibration bench takes the logic's pin buffers from the product's d_cosim view, gave the same record to the last digit.
 
 The model's column is its continuous search at 2440 MHz with model/params_tt.txt (scripts/calibrate_chain.py, run by `make calibrate`). The transistor counts sit 0 to 2 below the model's, 0.08 to 0.12% in frequency, of which the step accounts for about 0.055%.
 
