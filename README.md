@@ -175,7 +175,7 @@ Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` arou
 
 The table's rows add up to about 166 CPU minutes, and the builds and script tests to about 4 more, but several rows were taken beside other simulations, and all of them on an earlier machine, slower than the one that made the runs below; they have not been measured again here.
 
-The quiet clean-clone CI run of commit b022190 on 2026-12-21 (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`, nothing else running) took 6 min 25 s of wall time and 29.8 CPU minutes (user and system) on this 8-core AMD EPYC machine. It ended in SIGNOFF PASS on both configurations, with 194 script tests passed and the one listed miss, and every figure in its report (the figure each row is judged on) equals the results table's. On this machine the benches run four to eight times faster than in the table: the startup bench at tt took 8.9 CPU seconds against the table's 39, with the same 9.05 ns. The architecture's section Budgets gives 97 CPU minutes (19 min 50 s on 8 cores) for a quiet clean-clone run of an earlier commit with the same benches on a slower machine, so CI stays within the 150 CPU minutes planned on either. On a 2-core machine its wall time comes to about half its CPU time while both cores stay busy; no run pinned to two cores was made here.
+The quiet clean-clone CI run of commit b022190 on 2026-12-21 (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`, nothing else running) took 6 min 25 s of wall time and 29.8 CPU minutes (user and system) on this 8-core AMD EPYC machine. It ended in SIGNOFF PASS on both configurations, with 194 script tests passed and the one listed miss, and every figure in its report (the figure each row is judged on) equals the results table's. A second quiet clean-clone run, of commit 4750769 the same evening, took 8 min 52 s and 39.0 CPU minutes with the same verdicts and figures, so a run's CPU time here varies by about a third. On this machine the benches run four to eight times faster than in the table: the startup bench at tt took 8.9 CPU seconds against the table's 39, with the same 9.05 ns. The architecture's section Budgets gives 97 CPU minutes (19 min 50 s on 8 cores) for a quiet clean-clone run of an earlier commit with the same benches on a slower machine, so CI stays within the 150 CPU minutes planned on either. On a 2-core machine its wall time comes to about half its CPU time while both cores stay busy; no run pinned to two cores was made here.
 
 What was tried to bring the table's figures down:
 - The model bench at a 3 ps step took only 5% less CPU time, and the flow at 30% core utilisation 9% less, so neither was kept.
