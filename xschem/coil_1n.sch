@@ -4,26 +4,42 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p_p lab=p}
-C {devices/iopin.sym} -400 40 0 0 {name=p_n lab=n}
-C {devices/iopin.sym} -400 80 0 0 {name=p_ct lab=ct}
-T {HALF P} -200 -150 0 0 0.3 0.3 {}
-C {devices/ind.sym} -100 0 0 0 {name=L1 value=0.5n m=1 comment="0.5 nH: half of 1 nH"}
-C {devices/lab_pin.sym} -100 -30 0 0 {name=l1 lab=p}
-C {devices/lab_pin.sym} -100 30 0 0 {name=l2 lab=sp}
-C {devices/res.sym} 0 0 0 0 {name=R1 value=0.77 m=1 comment="0.77 Ohm: series Q of 20"}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l3 lab=sp}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l4 lab=ct}
-C {devices/res.sym} 100 0 0 0 {name=R2 value=308 m=1 comment="308 Ohm: parallel Q of 20"}
-C {devices/lab_pin.sym} 100 -30 0 0 {name=l5 lab=p}
-C {devices/lab_pin.sym} 100 30 0 0 {name=l6 lab=ct}
-T {HALF N} -200 150 0 0 0.3 0.3 {}
-C {devices/ind.sym} -100 300 0 0 {name=L2 value=0.5n m=1 comment="0.5 nH: half of 1 nH"}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l7 lab=n}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l8 lab=sn}
-C {devices/res.sym} 0 300 0 0 {name=R3 value=0.77 m=1 comment="0.77 Ohm: series Q of 20"}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l9 lab=sn}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l10 lab=ct}
-C {devices/res.sym} 100 300 0 0 {name=R4 value=308 m=1 comment="308 Ohm: parallel Q of 20"}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l11 lab=n}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l12 lab=ct}
+T {1 NH DIFFERENTIAL COIL, Q = 10 AT 4.9 GHZ} -540 -260 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -540 -160 0 1 {name=p_p lab=p}
+C {devices/iopin.sym} 540 -160 0 0 {name=p_n lab=n}
+C {devices/iopin.sym} 0 180 0 0 {name=p_ct lab=ct}
+C {devices/ind.sym} -200 -80 0 0 {name=L1 value=0.5n m=1 comment="0.5 nH: half of 1 nH"}
+C {devices/res.sym} -200 40 0 0 {name=R1 value=0.77 m=1 comment="0.77 Ohm: series Q of 20"}
+C {devices/res.sym} -400 -20 0 0 {name=R2 value=308 m=1 comment="308 Ohm: parallel Q of 20"}
+N -540 -160 -400 -160 {lab=p}
+N -400 -160 -200 -160 {lab=p}
+N -400 -160 -400 -50 {lab=p}
+N -200 -160 -200 -110 {lab=p}
+N -200 -50 -200 -20 {lab=sp}
+N -200 -20 -200 10 {lab=sp}
+C {devices/lab_pin.sym} -200 -20 0 1 {name=l1 sig_type=std_logic lab=sp}
+N -400 10 -400 120 {lab=ct}
+N -200 70 -200 120 {lab=ct}
+N -400 120 -200 120 {lab=ct}
+N -200 120 0 120 {lab=ct}
+T {0.5 nH: half of 1 nH} -185 -60 0 0 0.15 0.15 {}
+T {0.77 Ohm: series Q of 20} -185 60 0 0 0.15 0.15 {}
+T {308 Ohm: parallel Q of 20} -385 0 0 0 0.15 0.15 {}
+C {devices/ind.sym} 200 -80 0 1 {name=L2 value=0.5n m=1 comment="0.5 nH: half of 1 nH"}
+C {devices/res.sym} 200 40 0 1 {name=R3 value=0.77 m=1 comment="0.77 Ohm: series Q of 20"}
+C {devices/res.sym} 400 -20 0 1 {name=R4 value=308 m=1 comment="308 Ohm: parallel Q of 20"}
+N 540 -160 400 -160 {lab=n}
+N 400 -160 200 -160 {lab=n}
+N 400 -160 400 -50 {lab=n}
+N 200 -160 200 -110 {lab=n}
+N 200 -50 200 -20 {lab=sn}
+N 200 -20 200 10 {lab=sn}
+C {devices/lab_pin.sym} 200 -20 0 0 {name=l2 sig_type=std_logic lab=sn}
+N 400 10 400 120 {lab=ct}
+N 200 70 200 120 {lab=ct}
+N 400 120 200 120 {lab=ct}
+N 200 120 0 120 {lab=ct}
+T {0.5 nH: half of 1 nH} 185 -60 0 1 0.15 0.15 {}
+T {0.77 Ohm: series Q of 20} 185 60 0 1 0.15 0.15 {}
+T {308 Ohm: parallel Q of 20} 385 0 0 1 0.15 0.15 {}
+N 0 120 0 180 {lab=ct}

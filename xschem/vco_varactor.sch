@@ -4,20 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p_outp lab=outp}
-C {devices/iopin.sym} -400 40 0 0 {name=p_outn lab=outn}
-C {devices/ipin.sym} -400 80 0 0 {name=p_vctl lab=vctl}
-T {MOS VARACTORS} -200 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 0 0 0 {name=M1 W=170 L=0.18 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=170: span 3.2 band steps at tt, 2.6 at slow"}
-C {devices/lab_pin.sym} -80 30 0 0 {name=l1 lab=vctl}
-C {devices/lab_pin.sym} -120 0 0 0 {name=l2 lab=outp}
-C {devices/lab_pin.sym} -80 -30 0 0 {name=l3 lab=vctl}
-C {devices/lab_pin.sym} -80 0 0 0 {name=l4 lab=vctl}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M2 W=170 L=0.18 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=170: matches M1"}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l5 lab=vctl}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=outn}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l7 lab=vctl}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l8 lab=vctl}
-T {M1, M2: W=170 nf=34 L=0.18, 5 um fingers.} -140 60 0 0 0.15 0.15 {}
-T {Span 3.2 band steps at tt and 2.6 at slow.} -140 80 0 0 0.15 0.15 {}
-T {Gate on the tank, well and diffusions on vctl.} -140 100 0 0 0.15 0.15 {}
+T {MOS VARACTORS} -320 -110 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -320 0 0 1 {name=p_outp lab=outp}
+C {devices/iopin.sym} 320 0 0 0 {name=p_outn lab=outn}
+C {devices/ipin.sym} -320 80 0 0 {name=p_vctl lab=vctl}
+C {sky130_fd_pr/pfet_01v8.sym} -160 0 0 0 {name=M1 W=170 L=0.18 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=170: span 3.2 band steps at tt, 2.6 at slow"}
+N -320 0 -180 0 {lab=outp}
+N -140 -30 -140 0 {lab=vctl}
+N -140 0 -140 30 {lab=vctl}
+N -140 30 -140 80 {lab=vctl}
+C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 1 {name=M2 W=170 L=0.18 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=170: matches M1"}
+N 320 0 180 0 {lab=outn}
+N 140 -30 140 0 {lab=vctl}
+N 140 0 140 30 {lab=vctl}
+N 140 30 140 80 {lab=vctl}
+N -320 80 -140 80 {lab=vctl}
+N -140 80 140 80 {lab=vctl}
+T {W=170 nf=34, 5 um fingers:} -130 35 0 0 0.15 0.15 {}
+T {span 3.2 band steps at tt, 2.6 at slow} -130 50 0 0 0.15 0.15 {}
+T {W=170: matches M1} 130 35 0 1 0.15 0.15 {}
+T {Gate on the tank, well and diffusions on vctl} -320 120 0 0 0.15 0.15 {}
