@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic model flow layout layout-plot wake plots crossings lockedges calibrate calibrate-chain calibrate-step test test-scripts signoff clean
+.PHONY: all netlists logic model model-params flow layout layout-plot wake plots crossings lockedges calibrate calibrate-chain calibrate-step test test-scripts signoff clean
 
 all: netlists logic layout
 
@@ -115,10 +115,9 @@ doc/tuning_%.png: scripts/plot_tuning.py
 	test -f $(TUNING_RECORD) || signoff sim signoff/ocalock.toml model --corner $* --samples 0
 	$(PYTHON) scripts/plot_tuning.py $(TUNING_RECORD) $@ --title "model tuning curves, $*"
 
-# The lock-edge plot is drawn from the table that make lockedges leaves behind.
-doc/lockedges.png: scripts/plot_lockedges.py
-	test -f $(BUILD)/lockedges/table.md || $(MAKE) lockedges
-	$(PYTHON) scripts/plot_lockedges.py $(BUILD)/lockedges/table.md $@
+# The lock-edge plot is drawn from the table that make lockedges records in model/.
+doc/lockedges.png: scripts/plot_lockedges.py model/lock_edges.md
+	$(PYTHON) scripts/plot_lockedges.py model/lock_edges.md $@
 
 # CROSSED CORNERS
 # Outside CI: each block's shortest bench once at the crossings of bench/crossings.toml.
@@ -126,9 +125,19 @@ crossings: all
 	scripts/crossings.sh
 
 # LOCK EDGES
-# Outside CI: how far past each fine-tune end the divider still holds, codes 0, 8 and 15 at each corner.
+# Outside CI: how far past each fine-tune end the divider still holds, codes 0,
+# 8 and 15 at each corner. The table is kept in model/, where the model bench
+# fits the divider's injection to it.
 lockedges: all
-	$(PYTHON) scripts/lockedges.py -j 4
+	$(PYTHON) scripts/lockedges.py -j 4 --out $(BUILD)/lockedges
+	cp $(BUILD)/lockedges/table.md model/lock_edges.md
+
+# MODEL PARAMETERS
+# Outside CI: the model bench at every corner, whose parameter sets are kept in
+# model/. Run it on a committed tree, so that each set's header names its commit.
+model-params: all
+	signoff sim signoff/ocalock.toml model --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/model_params
+	for corner in tt slow fast; do cp $(BUILD)/model_params/spec/model/$$corner/params_$$corner.txt model/; done
 
 # TRANSISTOR CALIBRATION
 # Outside CI: one band search of the whole macro at typical, target 2440 MHz,

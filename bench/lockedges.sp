@@ -42,7 +42,9 @@ bdetune_lo lo_p lo_n i=-(1 - on_lo * v(ramp) / ramp_top) * i(vdetune_lo)
 .control
 set num_threads=1
 save xcore.vco_p xcore.vco_n lo_p lo_n ramp
-tran 5p 130n 0 5p
+* At 5 ps the trapezoidal rule slowed the VCO tank by about 0.15% more than the
+* ILFD's, which moved every edge by that much against the model's 2 ps points.
+tran 2p 130n 0 2p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
 let detune_pf = v(ramp)

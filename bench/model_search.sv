@@ -34,6 +34,7 @@ module model_search;
   real t_ready;
   real f_low;
   real f_high;
+  logic locked_low;
 
   initial begin
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "model_search: no +vdd");
@@ -68,10 +69,11 @@ module model_search;
       #100;
       vtune = 0.2;
       #1 f_low = f_vco_ghz;
+      locked_low = locked;
       vtune = vdd - 0.2;
       #1 f_high = f_vco_ghz;
-      $display("search %0d %0d %.6f %.9f %.9f %0d", target, band, (t_ready - t_enable) / 1000.0,
-               f_low, f_high, locked);
+      $display("search %0d %0d %.6f %.9f %.9f %0d %0d", target, band, (t_ready - t_enable) / 1000.0,
+               f_low, f_high, locked_low, locked);
     end
     $finish;
   end

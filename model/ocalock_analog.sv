@@ -16,7 +16,7 @@ module ocalock_analog (
 );
 
   localparam real PI = 3.141592653589793;
-  localparam int  PARAMETERS = 20;
+  localparam int  PARAMETERS = 25;
 
   // PARAMETERS, READ FROM +ocalock_params
   real inductance_nh;
@@ -24,9 +24,12 @@ module ocalock_analog (
   real cvar_ff [3];               // at vctl_v[0..2]
   real vctl_v [3];                // 0.2 V, held level, vdd - 0.2 V
   real unit_ff [4];               // bank unit of each code bit
-  real ilfd_offset_pct;           // ILFD free-running, from f_VCO/2
-  real ilfd_low_pct;              // lock range below f_VCO/2
-  real ilfd_high_pct;             // lock range above f_VCO/2
+  real ilfd_inductance_nh;
+  real ilfd_c0_ff;
+  real copy_ff [3];               // ILFD fine-tune copy at vctl_v[0..2]
+  real ilfd_unit_ff;              // ILFD bank unit of bit 0, binary above it
+  real ilfd_q;
+  real injection_ratio;           // Iinj/Iosc
   real bias_ns;
   real lock_ns;
   real cml_free_ghz;
@@ -37,7 +40,8 @@ module ocalock_analog (
   string names [PARAMETERS] = '{
     "inductance_nh", "c0_ff", "cvar_low_ff", "cvar_held_ff", "cvar_high_ff",
     "vctl_low_v", "vctl_held_v", "vctl_high_v", "unit0_ff", "unit1_ff", "unit2_ff", "unit3_ff",
-    "ilfd_offset_pct", "ilfd_low_pct", "ilfd_high_pct", "bias_ns", "lock_ns", "cml_free_ghz",
+    "ilfd_inductance_nh", "ilfd_c0_ff", "ilfd_copy_low_ff", "ilfd_copy_held_ff", "ilfd_copy_high_ff",
+    "ilfd_unit_ff", "ilfd_q", "injection_ratio", "bias_ns", "lock_ns", "cml_free_ghz",
     "idd_running_ma", "idd_powerdown_ua"
   };
 
@@ -61,14 +65,19 @@ module ocalock_analog (
       9:  unit_ff[1] = value;
       10: unit_ff[2] = value;
       11: unit_ff[3] = value;
-      12: ilfd_offset_pct = value;
-      13: ilfd_low_pct = value;
-      14: ilfd_high_pct = value;
-      15: bias_ns = value;
-      16: lock_ns = value;
-      17: cml_free_ghz = value;
-      18: idd_running_ma = value;
-      19: idd_powerdown_ua = value;
+      12: ilfd_inductance_nh = value;
+      13: ilfd_c0_ff = value;
+      14: copy_ff[0] = value;
+      15: copy_ff[1] = value;
+      16: copy_ff[2] = value;
+      17: ilfd_unit_ff = value;
+      18: ilfd_q = value;
+      19: injection_ratio = value;
+      20: bias_ns = value;
+      21: lock_ns = value;
+      22: cml_free_ghz = value;
+      23: idd_running_ma = value;
+      24: idd_powerdown_ua = value;
       default: ;
     endcase
   endtask
@@ -118,7 +127,9 @@ module ocalock_analog (
     for (int i = 0; i < PARAMETERS; i++)
       if (!seen[i])
         $fatal(1, "ocalock_analog: %s has no value for %s", path, names[i]);
-    if (inductance_nh <= 0.0 || c0_ff <= 0.0 || cml_free_ghz <= 0.0 || lock_ns < bias_ns
+    if (inductance_nh <= 0.0 || c0_ff <= 0.0 || ilfd_inductance_nh <= 0.0 || ilfd_c0_ff <= 0.0
+        || ilfd_unit_ff <= 0.0 || ilfd_q <= 0.0 || injection_ratio <= 0.0
+        || cml_free_ghz <= 0.0 || lock_ns < bias_ns
         || bias_ns < 0.0 || !(vctl_v[0] < vctl_v[1] && vctl_v[1] < vctl_v[2]))
       $fatal(1, "ocalock_analog: %s holds a value out of range", path);
   endtask
@@ -135,7 +146,7 @@ module ocalock_analog (
   assign vctl = tune_mid ? vctl_v[1] : vtune;
 
   // Quadratic through the three fitted levels, flat outside 0.2 .. vdd - 0.2
-  function automatic real varactor_ff(input real v);
+  function automatic real through_levels(input real v, input real at_low, input real at_held, input real at_high);
     real low;
     real high;
     real x;
@@ -144,9 +155,17 @@ module ocalock_analog (
     x = v;
     if (x > high) x = high;
     if (x < low)  x = low;
-    return cvar_ff[0] * (x - vctl_v[1]) * (x - vctl_v[2]) / ((vctl_v[0] - vctl_v[1]) * (vctl_v[0] - vctl_v[2]))
-         + cvar_ff[1] * (x - vctl_v[0]) * (x - vctl_v[2]) / ((vctl_v[1] - vctl_v[0]) * (vctl_v[1] - vctl_v[2]))
-         + cvar_ff[2] * (x - vctl_v[0]) * (x - vctl_v[1]) / ((vctl_v[2] - vctl_v[0]) * (vctl_v[2] - vctl_v[1]));
+    return at_low * (x - vctl_v[1]) * (x - vctl_v[2]) / ((vctl_v[0] - vctl_v[1]) * (vctl_v[0] - vctl_v[2]))
+         + at_held * (x - vctl_v[0]) * (x - vctl_v[2]) / ((vctl_v[1] - vctl_v[0]) * (vctl_v[1] - vctl_v[2]))
+         + at_high * (x - vctl_v[0]) * (x - vctl_v[1]) / ((vctl_v[2] - vctl_v[0]) * (vctl_v[2] - vctl_v[1]));
+  endfunction
+
+  function automatic real varactor_ff(input real v);
+    return through_levels(v, cvar_ff[0], cvar_ff[1], cvar_ff[2]);
+  endfunction
+
+  function automatic real copy_of_varactor_ff(input real v);
+    return through_levels(v, copy_ff[0], copy_ff[1], copy_ff[2]);
   endfunction
 
   // Code 0 switches every unit on
@@ -158,13 +177,18 @@ module ocalock_analog (
     return sum;
   endfunction
 
-  // TANK
+  // TANKS
+  // The ILFD's bank is binary on the same code, so code 0 switches 15 units on.
   real tank_ff;
   real f_tank_ghz;
+  real ilfd_tank_ff;
+  real f_ilfd_ghz;
 
   always @(band or vctl or vdd or loaded) begin
     tank_ff = c0_ff + bank_ff(band) + varactor_ff(vctl);
     f_tank_ghz = (tank_ff > 0.0) ? 1.0e3 / (2.0 * PI * $sqrt(inductance_nh * tank_ff)) : 0.0;
+    ilfd_tank_ff = ilfd_c0_ff + ilfd_unit_ff * (15 - band) + copy_of_varactor_ff(vctl);
+    f_ilfd_ghz = (ilfd_tank_ff > 0.0) ? 1.0e3 / (2.0 * PI * $sqrt(ilfd_inductance_nh * ilfd_tank_ff)) : 0.0;
   end
 
   // START-UP
@@ -201,12 +225,18 @@ module ocalock_analog (
   end
 
   // DIVIDER LOCK
-  real f_lo_ghz;
+  // Tail injection reaches the pair only through mixing, hence the 2/pi:
+  // the divider holds while half the VCO lies within f_ILFD (1/2Q)(2/pi)(Iinj/Iosc)
+  // of its own frequency, and runs free at f_ILFD otherwise.
+  real  f_lo_ghz;
+  real  lock_range_ghz;
   logic in_range;
 
-  assign in_range = ilfd_offset_pct >= -ilfd_low_pct && ilfd_offset_pct <= ilfd_high_pct;
+  assign lock_range_ghz = f_ilfd_ghz / (2.0 * ilfd_q) * (2.0 / PI) * injection_ratio;
+  assign in_range = (f_tank_ghz / 2.0 - f_ilfd_ghz <= lock_range_ghz)
+                 && (f_ilfd_ghz - f_tank_ghz / 2.0 <= lock_range_ghz);
   assign locked = lock_time && in_range;
-  assign f_lo_ghz = in_range ? f_tank_ghz / 2.0 : f_tank_ghz / 2.0 * (1.0 + ilfd_offset_pct / 100.0);
+  assign f_lo_ghz = in_range ? f_tank_ghz / 2.0 : f_ilfd_ghz;
   assign f_vco_ghz = (enable && biased) ? f_tank_ghz : 0.0;
   assign idd_ma = enable ? idd_running_ma : idd_powerdown_ua * 1.0e-3;
 

@@ -24,9 +24,27 @@ module ocalock_model (
   logic analog_en_b;
   logic tune_mid;
 
+  // POWER-UP
+  // Silicon holds every register in reset while enable or rst_n is low. The
+  // logic resets on an edge, and a level set by a declaration makes none, so
+  // the logic sees both inputs unknown for the first femtosecond: the level
+  // present at time zero then reaches it as an edge.
+  logic powered = 1'b0;
+  wire  enable_logic;
+  wire  rst_n_logic;
+
+  initial #(1.0e-6) powered = 1'b1;
+
+  assign enable_logic = powered ? enable : 1'bx;
+  assign rst_n_logic  = powered ? rst_n : 1'bx;
+
+  initial
+    #(2.0e-6) if (enable === 1'b1 && rst_n === 1'b1)
+      $display("WARNING ocalock_model: enable and rst_n high from time zero, so the logic starts from unknown registers; hold either low at power-up");
+
   ocalock_ctrl ctrl (
-    .enable      (enable),
-    .rst_n       (rst_n),
+    .enable      (enable_logic),
+    .rst_n       (rst_n_logic),
     .clk_ref     (clk_ref),
     .clk_count   (clk_count),
     .band_ovr_en (band_ovr_en),

@@ -8,10 +8,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# bench file, top module, figure it prints
+# bench file, top module, count it prints, figure the count adds to
 SIMULATIONS = (
-    ("bench/logic_tb.sv", "logic_tb", "bench_failures"),
-    ("bench/logic_reset_tb.sv", "logic_reset_tb", "reset_unknowns"),
+    ("bench/logic_tb.sv", "logic_tb", "bench_failures", "bench_failures"),
+    ("bench/logic_powerup_tb.sv", "logic_powerup_tb", "powerup_failures", "bench_failures"),
+    ("bench/logic_reset_tb.sv", "logic_reset_tb", "reset_unknowns", "reset_unknowns"),
 )
 
 
@@ -58,6 +59,14 @@ def simulate(bench, top, name, model, params, folder):
     return value
 
 
+def sum_figures(counts):
+    """{figure: total} from (count name, figure, value) triples."""
+    figures = {}
+    for _, figure, value in counts:
+        figures[figure] = figures.get(figure, 0) + value
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Self-checking logic bench and reset test in Icarus.")
     parser.add_argument("--model", type=Path, default=ROOT / "model", help="folder of ocalock_model.sv")
@@ -77,13 +86,16 @@ def main():
         for path in (model / "ocalock_model.sv", params):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
-        figures = [(name, simulate(bench, top, name, model, params, folder))
-                   for bench, top, name in SIMULATIONS]
+        counts = [(name, figure, simulate(bench, top, name, model, params, folder))
+                  for bench, top, name, figure in SIMULATIONS]
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
+    for name, figure, value in counts:
+        if name != figure:
+            print(f"note: {name} = {value}, counted in {figure}")
+    for figure, value in sum_figures(counts).items():
+        print(f"{figure} = {value}")
     return 0
 
 

@@ -15,6 +15,8 @@ from supply_bench import BenchError, expand  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = "bench/model_points.sp"
+ILFD_DECK = "bench/ilfd_points.sp"
+LOCK_EDGES = "model/lock_edges.md"
 SEARCH_BENCH = "bench/model_search.sv"
 MODEL_SOURCES = ("model/ocalock_model.sv", "model/ocalock_analog.sv", "rtl/ocalock_ctrl.sv")
 
@@ -22,6 +24,11 @@ TUNES = ("low", "held", "high")          # vctl 0.2 V, the held level, vdd - 0.2
 CODES = tuple(range(16))
 FIT_CODES = (0, 1, 2, 4, 8, 15)
 INDUCTANCE_NH = 1.0                      # coil_1n
+ILFD_INDUCTANCE_NH = 4.0                 # coil_4n
+ILFD_CODES = (0, 8, 15)
+ILFD_UNITS = 15                          # bank units of code 0, one for bit 0
+EDGE_CODES = (0, 8, 15)
+ENDS = ("low", "high")
 TUNE_END_V = 0.2
 CYCLES = 20
 MIN_SETTLE_NS = 1.0
@@ -33,8 +40,7 @@ CURVE_STEP_V = 0.02
 # RECORDED FIGURES
 # No CI bench measures these, so they are typed in from the recorded runs of
 # commit 24ed65c in the README: lock_ns from the wake rows (worst band at the
-# corner), the ILFD lock range as the least of the divider lock-edge table at
-# the corner. The supply and power-down currents are those of the supply and
+# corner). The supply and power-down currents are those of the supply and
 # powerdown rows with the counter and search, from the clean-clone CI run of
 # commit 7171aa4 and the mended supply bench after it. bias_ns is
 # vco_startup (real bias) less core_startup (ideal bias current). The CML
@@ -44,24 +50,22 @@ RECORDED = {
     "tt": {
         "bias_ns": 1.81,            # 9.05 - 7.24
         "lock_ns": 24.8,            # enable_to_lock, typical
-        "ilfd_low_pct": 2.73,       # code 0, high end
-        "ilfd_high_pct": 2.27,      # code 0, low end
     },
     "slow": {
         "bias_ns": 4.17,            # 11.47 - 7.30
         "lock_ns": 33.9,            # enable_to_lock, worst (slow, band 0)
-        "ilfd_low_pct": 2.71,       # code 0, high end
-        "ilfd_high_pct": 2.16,      # code 0, low end
     },
     "fast": {
         "bias_ns": 0.38,            # 9.03 - 8.65
         "lock_ns": 33.9,            # not recorded alone; the worst of every corner stands in
-        "ilfd_low_pct": 2.41,       # code 0, high end
-        "ilfd_high_pct": 1.83,      # code 0, low end
     },
 }
+# Crossed corners, run outside CI, take the recorded figures and lock edges of
+# the locked corner of their process.
+STAND_IN = {"ff_hot_low": "fast", "ss_hot_low": "slow"}
+
 RECORDED_ANY_CORNER = {
-    "ilfd_offset_pct": 0.0,         # the lock edges are counted from the locked ILFD's own offset
+    "ilfd_q": 10.0,                 # coil_4n at its own frequency
     "cml_free_ghz": 0.88,           # typical only
     "idd_running_ma": 12.58,        # supply_current, typical only
     "idd_powerdown_ua": 0.315,      # powerdown_current, fast only
@@ -70,11 +74,13 @@ RECORDED_ANY_CORNER = {
 PARAMETER_ORDER = (
     "inductance_nh", "c0_ff", "cvar_low_ff", "cvar_held_ff", "cvar_high_ff",
     "vctl_low_v", "vctl_held_v", "vctl_high_v", "unit0_ff", "unit1_ff", "unit2_ff", "unit3_ff",
-    "ilfd_offset_pct", "ilfd_low_pct", "ilfd_high_pct", "bias_ns", "lock_ns", "cml_free_ghz",
+    "ilfd_inductance_nh", "ilfd_c0_ff", "ilfd_copy_low_ff", "ilfd_copy_held_ff", "ilfd_copy_high_ff",
+    "ilfd_unit_ff", "ilfd_q", "injection_ratio", "bias_ns", "lock_ns", "cml_free_ghz",
     "idd_running_ma", "idd_powerdown_ua",
 )
 
-SEARCH_LINE = re.compile(r"^search\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([01])\s*$")
+SEARCH_LINE = re.compile(r"^search\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([01])\s+([01])\s*$")
+EDGE_ROW = re.compile(r"^\|\s*(\d+)\s*\|\s*(\w+)\s*\|\s*(low|high)\s*\|\s*(\S+)\s*\|\s*(\S+)\s*\|\s*(\S+)\s*\|$")
 
 
 # TRANSISTOR POINTS
@@ -185,25 +191,27 @@ def model_hz(parameters, code, vctl, vdd):
     return frequency_hz(tank, parameters["inductance_nh"])
 
 
-def fit(points, vdd, codes=FIT_CODES, inductance_nh=INDUCTANCE_NH):
-    """Least squares of C = C0 + Cvar(tune) + units switched on, from the fit codes only.
-    points maps (code, tune) to (f_hz, vctl_v)."""
+def solve_tank(points, codes, bank_row, inductance_nh, tank):
+    """Least squares of C = C0 + C(tune) + the bank's columns; the three tune
+    columns come first. points maps (code, tune) to (f_hz, vctl_v)."""
     rows = []
     values = []
     for code in codes:
         for index, tune in enumerate(TUNES):
             if (code, tune) not in points:
-                raise BenchError(f"no transistor point at code {code}, {tune} tune")
-            row = [0.0] * 7
-            row[index] = 1.0
-            for bit in range(4):
-                if not (code >> bit) & 1:
-                    row[3 + bit] = 1.0
-            rows.append(row)
+                raise BenchError(f"no {tune} tune point of the {tank} at code {code}")
+            rows.append([1.0 if column == index else 0.0 for column in range(3)] + bank_row(code))
             values.append(capacitance_ff(points[(code, tune)][0], inductance_nh))
     solution, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
-    if rank < 7:
-        raise BenchError(f"codes {codes} do not fix every capacitance of the model")
+    if rank < len(rows[0]):
+        raise BenchError(f"codes {codes} do not fix every capacitance of the {tank}")
+    return solution
+
+
+def fit(points, vdd, codes=FIT_CODES, inductance_nh=INDUCTANCE_NH):
+    """The VCO's capacitances from the fit codes only."""
+    solution = solve_tank(points, codes, lambda code: [0.0 if (code >> bit) & 1 else 1.0 for bit in range(4)],
+                          inductance_nh, "VCO")
     base = solution[:3]
     units = solution[3:]
     if np.any(units <= 0):
@@ -233,14 +241,134 @@ def tune_level(parameters, tune):
     return parameters[f"vctl_{tune}_v"]
 
 
-def compare(parameters, points, vdd):
-    """Worst |model - transistor| / transistor over every point, in %, and where."""
+def compare(parameters, points, vdd, equation=None):
+    """Worst |model - transistor| / transistor over every point, in %, and where;
+    the VCO's equation unless another is given."""
+    equation = equation or model_hz
     worst = (-1.0, None)
     for (code, tune), (f_hz, _) in sorted(points.items()):
-        error = abs(model_hz(parameters, code, tune_level(parameters, tune), vdd) - f_hz) / f_hz * 100
+        error = abs(equation(parameters, code, tune_level(parameters, tune), vdd) - f_hz) / f_hz * 100
         if error > worst[0]:
             worst = (error, (code, tune))
     return worst
+
+
+# DIVIDER
+def copy_ff(parameters, vctl, vdd):
+    """The ILFD's fine-tune copy, through its three fitted levels like the varactor."""
+    copy = dict(parameters)
+    for tune in TUNES:
+        copy[f"cvar_{tune}_ff"] = parameters[f"ilfd_copy_{tune}_ff"]
+    return varactor_ff(copy, vctl, vdd)
+
+
+def ilfd_hz(parameters, code, vctl, vdd):
+    tank = (parameters["ilfd_c0_ff"] + parameters["ilfd_unit_ff"] * (ILFD_UNITS - code)
+            + copy_ff(parameters, vctl, vdd))
+    if tank <= 0:
+        raise BenchError(f"ILFD tank capacitance {tank:.4g} fF at code {code}, vctl {vctl:.3f} V")
+    return frequency_hz(tank, parameters["ilfd_inductance_nh"])
+
+
+def lock_half_width(parameters):
+    """Lock range each side of the ILFD's own frequency, as a fraction of it:
+    (1/2Q)(2/pi)(Iinj/Iosc) for injection into the tail."""
+    return parameters["injection_ratio"] * 2 / math.pi / (2 * parameters["ilfd_q"])
+
+
+def fit_ilfd(points, inductance_nh=ILFD_INDUCTANCE_NH, codes=ILFD_CODES):
+    """The ILFD's capacitances, its bank binary on the code: C = C0 + Ccopy(tune)
+    + (15 - code) units, Ccopy counted from vdd - 0.2 V as Cvar is."""
+    solution = solve_tank(points, codes, lambda code: [float(ILFD_UNITS - code)], inductance_nh, "ILFD")
+    if solution[3] <= 0:
+        raise BenchError(f"ILFD fit gave a bank unit that is not positive: {solution[3]:.4g} fF")
+    return {
+        "ilfd_inductance_nh": inductance_nh,
+        "ilfd_c0_ff": float(solution[2]),
+        "ilfd_copy_low_ff": float(solution[0] - solution[2]),
+        "ilfd_copy_held_ff": float(solution[1] - solution[2]),
+        "ilfd_copy_high_ff": 0.0,
+        "ilfd_unit_ff": float(solution[3]),
+    }
+
+
+def compare_ilfd(parameters, points, vdd):
+    """Worst |model - transistor| / transistor of the ILFD points, in %, and where."""
+    return compare(parameters, points, vdd, ilfd_hz)
+
+
+def model_edges(parameters, code, vctl, vdd, half_width=None):
+    """The model's lock edges as make lockedges measures them, in %: how far the
+    ILFD's own frequency may fall (low) and the VCO's rise against it (high)
+    before the divider lets go."""
+    width = lock_half_width(parameters) if half_width is None else half_width
+    half_vco = model_hz(parameters, code, vctl, vdd) / 2
+    ilfd = ilfd_hz(parameters, code, vctl, vdd)
+    low = (1 - half_vco / ((1 + width) * ilfd)) * 100
+    high = (half_vco / (ilfd * (1 - width)) - 1) * 100
+    return low, high
+
+
+def end_level(end, vdd):
+    return TUNE_END_V if end == "low" else vdd - TUNE_END_V
+
+
+def read_lock_edges(path, corner):
+    """{(code, end): (low_pct, high_pct)} of one corner from the make lockedges table."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    edges = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("|") or line.startswith("| Code") or line.startswith("|---"):
+            continue
+        match = EDGE_ROW.match(line)
+        if not match:
+            raise BenchError(f"{path}: row not understood: {line}")
+        if match.group(2) != corner:
+            continue
+        if ">" in match.group(4) + match.group(5):
+            raise BenchError(f"{path}: the edge at {corner}, code {match.group(1)}, {match.group(3)} end "
+                             "is only a bound")
+        try:
+            values = (float(match.group(4)), float(match.group(5)))
+        except ValueError:
+            raise BenchError(f"{path}: row not numeric: {line}")
+        key = (int(match.group(1)), match.group(3))
+        if key in edges:
+            raise BenchError(f"{path}: {corner}, code {key[0]}, {key[1]} end given twice")
+        edges[key] = values
+    missing = [(code, end) for code in EDGE_CODES for end in ENDS if (code, end) not in edges]
+    if missing:
+        raise BenchError(f"{path}: no lock edge at {corner} for {missing}")
+    return edges
+
+
+def edge_residual(parameters, recorded, vdd, half_width):
+    return [model - measured
+            for (code, end), values in recorded.items()
+            for model, measured in zip(model_edges(parameters, code, end_level(end, vdd), vdd, half_width),
+                                       values)]
+
+
+def fit_injection(parameters, recorded, vdd):
+    """Iinj/Iosc that fits the recorded lock edges best in least squares."""
+    low, high = 1e-4, 0.2
+    cost = lambda width: sum(r * r for r in edge_residual(parameters, recorded, vdd, width))
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        a = high - golden * (high - low)
+        b = low + golden * (high - low)
+        if cost(a) < cost(b):
+            high = b
+        else:
+            low = a
+    width = (low + high) / 2
+    if not 2e-4 < width < 0.19:
+        raise BenchError(f"lock range fit ran to its bound ({width * 100:.3f}%)")
+    return width * math.pi / 2 * 2 * parameters["ilfd_q"]
 
 
 def coverage(parameters, vdd):
@@ -275,9 +403,11 @@ def source_revision():
     return f"commit {head.stdout.strip()}" + (" with local changes" if changes.stdout.strip() else "")
 
 
-def write_parameters(path, parameters, corner, vdd, temp, revision="an unknown commit"):
+def write_parameters(path, parameters, corner, vdd, temp, revision="an unknown commit", edges_source=None):
     lines = [f"# Generated by scripts/model_bench.py: the model bench's fit at corner {corner} "
              f"({vdd:g} V, {temp:g} C), {revision}."]
+    if edges_source:
+        lines.append(f"# injection_ratio is fitted to the lock edges of {edges_source}.")
     for name in PARAMETER_ORDER:
         lines.append(f"{name} {parameters[name]:.6g}")
     path.write_text("\n".join(lines) + "\n")
@@ -293,7 +423,7 @@ def write_curves(path, parameters, vdd):
 
 # BAND SEARCH
 def parse_search(text, targets=TARGETS_MHZ):
-    """{lo_mhz: (band, search_us, f_low_ghz, f_high_ghz, locked)} from the driver's lines."""
+    """{lo_mhz: (band, search_us, f_low_ghz, f_high_ghz, locked_low, locked_high)} from the driver's lines."""
     results = {}
     for line in text.splitlines():
         match = SEARCH_LINE.match(line.strip())
@@ -303,7 +433,7 @@ def parse_search(text, targets=TARGETS_MHZ):
                 numbers = tuple(float(match.group(i)) for i in (3, 4, 5))
             except ValueError:
                 raise BenchError(f"search line not numeric: {line.strip()}")
-            results[target] = (band,) + numbers + (match.group(6) == "1",)
+            results[target] = (band,) + numbers + (match.group(6) == "1", match.group(7) == "1")
         elif line.startswith("search"):
             raise BenchError(f"search line not understood: {line.strip()}")
     missing = [target for target in targets if target not in results]
@@ -317,7 +447,7 @@ def search_figures(results):
     of the chosen band's fine-tune span (LO = f_VCO/2), % of that span, with the targets."""
     slowest = max(results, key=lambda target: results[target][1])
     margins = {}
-    for target, (_, _, f_low, f_high, _) in results.items():
+    for target, (_, _, f_low, f_high, _, _) in results.items():
         low_mhz, high_mhz = f_low * 500, f_high * 500
         span = high_mhz - low_mhz
         if span <= 0:
@@ -344,18 +474,24 @@ def run_search(folder, params_path, vdd, targets=TARGETS_MHZ):
 
 
 # TRANSISTOR RUN
-def run_points(environment, folder):
-    lines = expand(ROOT / DECK, environment)
+def simulate(environment, folder, deck, records, parameters=()):
+    """Runs a points deck with the corner's header and cells in folder."""
+    lines = expand(ROOT / deck, environment)
     body = [lines[0], f".include {environment['SIGNOFF_HEADER']}",
-            f".include {environment['SIGNOFF_NETLIST']}"] + lines[1:]
-    deck_path = folder / "model_points.sp"
+            f".include {environment['SIGNOFF_NETLIST']}"] + list(parameters) + lines[1:]
+    name = Path(deck).stem
+    deck_path = folder / f"{name}.sp"
     deck_path.write_text("\n".join(body) + "\n")
-    for stale in folder.glob("points_*.txt"):
+    for stale in folder.glob(records):
         stale.unlink()
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_points.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"ngspice failed (exit {result.returncode}); see model_points.log")
+        raise BenchError(f"ngspice failed (exit {result.returncode}); see {name}.log")
+
+
+def run_points(environment, folder):
+    simulate(environment, folder, DECK, "points_*.txt")
     points = {}
     for index, tune in enumerate(TUNES):
         records = []
@@ -365,6 +501,29 @@ def run_points(environment, folder):
         for code, value in merge_records(records).items():
             points[(code, tune)] = value
     return points
+
+
+def run_ilfd_points(environment, folder, held_v):
+    simulate(environment, folder, ILFD_DECK, "ilfd_*_*.txt", [f".param held_level={held_v:.6f}"])
+    points = {}
+    for index, tune in enumerate(TUNES):
+        for code in ILFD_CODES:
+            path = folder / f"ilfd_{index}_{code}.txt"
+            time, columns = read_record(path)
+            record = measure_record(time, columns)
+            if list(record) != [code]:
+                raise lockmeas.MeasureError(f"{path.name}: codes {sorted(record)} where {code} was set")
+            points[(code, tune)] = record[code]
+    return points
+
+
+def edges_source(path=ROOT / LOCK_EDGES):
+    """The run that made the recorded lock edges, from the table's first line."""
+    first = Path(path).read_text().splitlines()[0] if Path(path).is_file() else ""
+    match = re.match(r"^Generated by scripts/lockedges\.py .*?on (commit \w+( with local changes)?)", first)
+    if not match:
+        raise BenchError(f"{path} does not name the run that made it")
+    return f"make lockedges on {match.group(1)}"
 
 
 def main():
@@ -379,28 +538,48 @@ def main():
     try:
         vdd = float(environment["SIGNOFF_VDD"])
         temp = float(environment["SIGNOFF_TEMP"])
-        if corner not in RECORDED:
-            raise BenchError(f"no recorded lock time or lock range for corner {corner}")
+        recorded_corner = STAND_IN.get(corner, corner)
+        if recorded_corner not in RECORDED:
+            raise BenchError(f"no recorded lock time or lock edges for corner {corner}")
+        recorded_edges = read_lock_edges(ROOT / LOCK_EDGES, recorded_corner)
+        source = edges_source()
         points = run_points(environment, folder)
 
         # FIT AND AGREEMENT
         parameters = fit(points, vdd)
-        parameters.update(RECORDED[corner])
+        parameters.update(RECORDED[recorded_corner])
         parameters.update(RECORDED_ANY_CORNER)
         error, where = compare(parameters, points, vdd)
         low, high, overlaps = coverage(parameters, vdd)
+
+        # DIVIDER
+        ilfd_points = run_ilfd_points(environment, folder, parameters["vctl_held_v"])
+        parameters.update(fit_ilfd(ilfd_points))
+        ilfd_error, ilfd_where = compare_ilfd(parameters, ilfd_points, vdd)
+        parameters["injection_ratio"] = fit_injection(parameters, recorded_edges, vdd)
+        width = lock_half_width(parameters)
+        edges = {key: model_edges(parameters, key[0], end_level(key[1], vdd), vdd) for key in recorded_edges}
+        edge_error = max(abs(model - measured) for key in recorded_edges
+                         for model, measured in zip(edges[key], recorded_edges[key]))
+
         params_path = folder / f"params_{corner}.txt"
-        write_parameters(params_path, parameters, corner, vdd, temp, source_revision())
+        write_parameters(params_path, parameters, corner, vdd, temp, source_revision(), source)
         write_curves(folder / f"tuning_{corner}.csv", parameters, vdd)
 
         # SEARCH
         results = run_search(folder, params_path, vdd)
-        for target, (band, _, f_low, f_high, locked) in sorted(results.items()):
+        for target, (band, _, f_low, f_high, locked_low, locked_high) in sorted(results.items()):
             expected = (model_hz(parameters, band, TUNE_END_V, vdd), model_hz(parameters, band, vdd - TUNE_END_V, vdd))
             if abs(f_low * 1e9 / expected[0] - 1) > 1e-6 or abs(f_high * 1e9 / expected[1] - 1) > 1e-6:
                 raise BenchError(f"the model in Icarus and the fit disagree at band {band}")
-            if not locked:
-                raise BenchError(f"the divider is not locked after the search for {target} MHz")
+            for end, locked in zip(ENDS, (locked_low, locked_high)):
+                level = end_level(end, vdd)
+                offset = abs(model_hz(parameters, band, level, vdd) / 2 / ilfd_hz(parameters, band, level, vdd) - 1)
+                if locked != (offset <= width):
+                    raise BenchError(f"the model in Icarus and the fit disagree on lock at band {band}, {end} end")
+                if not locked:
+                    raise BenchError(f"the divider is not locked at the {end} end of band {band}, "
+                                     f"chosen for {target} MHz")
         search_us, slowest, margin, tightest = search_figures(results)
     except (BenchError, lockmeas.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
@@ -412,9 +591,24 @@ def main():
         overlap = f", overlap with code {code + 1} {overlaps[code]:.1f}%" if code < 15 else ""
         print(f"note: model, code {code}: {low[code] * 1e-9:.4f} to {high[code] * 1e-9:.4f} GHz{overlap}")
     print(f"note: worst agreement at code {where[0]}, {where[1]} tune; held level {parameters['vctl_held_v']:.4f} V")
+    for (code, tune), (f_hz, vctl) in sorted(ilfd_points.items()):
+        model = ilfd_hz(parameters, code, tune_level(parameters, tune), vdd)
+        print(f"note: ILFD free-running, code {code}, vctl {vctl:.4f} V: transistors {f_hz * 1e-9:.5f} GHz, "
+              f"model {model * 1e-9:.5f} GHz")
+    print(f"note: ILFD worst agreement at code {ilfd_where[0]}, {ilfd_where[1]} tune")
+    print(f"note: Iinj/Iosc {parameters['injection_ratio']:.4f}, lock range +-{width * 100:.3f}% "
+          f"(Q {parameters['ilfd_q']:g}), fitted to the {recorded_corner} edges of {source}")
+    print("note: lock edges in % of f_VCO/2, model against recorded")
+    print("note: | Code | End | ILFD low by, model | recorded | ILFD high by, model | recorded |")
+    for code, end in sorted(recorded_edges):
+        model, measured = edges[(code, end)], recorded_edges[(code, end)]
+        print(f"note: | {code} | {end} | {model[0]:.2f} | {measured[0]:.2f} | {model[1]:.2f} | {measured[1]:.2f} |")
     print(f"note: slowest search at {slowest} MHz, tightest margin at {tightest} MHz "
           f"(band {results[tightest][0]})")
     print(f"freq_error_pct = {error:.6g}")
+    print(f"ilfd_error_pct = {ilfd_error:.6g}")
+    print(f"lock_edge_error_pct = {edge_error:.6g}")
+    print(f"injection_ratio = {parameters['injection_ratio']:.6g}")
     print(f"f_min_ghz = {low[0] * 1e-9:.6g}")
     print(f"f_max_ghz = {high[15] * 1e-9:.6g}")
     print(f"overlap_min_pct = {min(overlaps):.6g}")

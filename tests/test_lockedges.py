@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import lockedges  # noqa: E402
+import model_bench  # noqa: E402
 import lockmeas  # noqa: E402
 
 F_VCO = 4.9e9
@@ -108,3 +109,13 @@ def test_corner_header_follows_the_corner():
 def test_missing_core_fails(tmp_path, capsys):
     assert lockedges.main(["--core", str(tmp_path / "vco_core.spice")]) == 1
     assert "vco_core" in capsys.readouterr().err
+
+
+def test_written_table_names_its_run_for_the_model_bench(tmp_path):
+    edges = {(corner, code, end, tank): (2.0 + 0.1 * code, False)
+             for corner in ("tt", "slow", "fast") for code in (0, 8, 15)
+             for end in ("low", "high") for tank in ("vco", "ilfd")}
+    path = tmp_path / "table.md"
+    lockedges.write_table(path, lockedges.format_table(lockedges.margins(edges)), "commit 0123abc")
+    assert model_bench.edges_source(path) == "make lockedges on commit 0123abc"
+    assert model_bench.read_lock_edges(path, "slow")[(15, "high")] == (3.5, 3.5)

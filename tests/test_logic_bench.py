@@ -24,6 +24,15 @@ def test_counts_are_read_from_known_logs():
     assert logic_bench.figure_of((CASES / "reset_output.txt").read_text(), "reset_unknowns") == 0
 
 
+def test_power_up_failures_count_in_the_bench_figure():
+    counts = [("bench_failures", "bench_failures", 2), ("powerup_failures", "bench_failures", 5),
+              ("reset_unknowns", "reset_unknowns", 1)]
+    for ordered in (counts, counts[::-1]):
+        assert logic_bench.sum_figures(ordered) == {"bench_failures": 7, "reset_unknowns": 1}
+    names = {(top, figure) for _, top, _, figure in logic_bench.SIMULATIONS}
+    assert ("logic_powerup_tb", "bench_failures") in names
+
+
 def test_missing_summary_fails():
     text = (CASES / "tb_output.txt").read_text().replace("bench_failures = 3\n", "")
     with pytest.raises(logic_bench.BenchError, match="no bench_failures"):

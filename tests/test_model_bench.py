@@ -31,17 +31,36 @@ KNOWN = {
 }
 
 
+KNOWN_ILFD = {
+    "ilfd_inductance_nh": 4.0,
+    "ilfd_c0_ff": 805.0,
+    "ilfd_copy_low_ff": 148.0,
+    "ilfd_copy_held_ff": 61.0,
+    "ilfd_copy_high_ff": 0.0,
+    "ilfd_unit_ff": 10.2,
+    "ilfd_q": 10.0,
+    "injection_ratio": 0.8,
+}
+
+
 def synthetic_points(parameters=KNOWN):
     return {(code, tune): (model_bench.model_hz(parameters, code, parameters[f"vctl_{tune}_v"], VDD),
                            parameters[f"vctl_{tune}_v"])
             for code in model_bench.CODES for tune in model_bench.TUNES}
 
 
-def full_parameters(fitted):
+def full_parameters(fitted, ilfd=KNOWN_ILFD):
     parameters = dict(fitted)
     parameters.update(model_bench.RECORDED["tt"])
     parameters.update(model_bench.RECORDED_ANY_CORNER)
+    parameters.update(ilfd)
     return parameters
+
+
+def synthetic_ilfd_points(parameters):
+    return {(code, tune): (model_bench.ilfd_hz(parameters, code, parameters[f"vctl_{tune}_v"], VDD),
+                           parameters[f"vctl_{tune}_v"])
+            for code in model_bench.ILFD_CODES for tune in model_bench.TUNES}
 
 
 # FREQUENCY AND CAPACITANCE
@@ -128,6 +147,122 @@ def test_gap_between_codes_reads_negative():
     assert min(overlaps) < 0
 
 
+# DIVIDER
+EDGES = ROOT / "tests" / "cases" / "model" / "lock_edges.md"
+
+
+def test_ilfd_tank_known_answer():
+    parameters = full_parameters(KNOWN)
+    # 4 nH and 1.05499 pF resonate at 4.9 GHz / 2; code 0 adds 15 units and the copy
+    at_code_15 = dict(parameters, ilfd_c0_ff=1054.99)
+    assert model_bench.ilfd_hz(at_code_15, 15, 1.6, VDD) == pytest.approx(2.45e9, rel=1e-5)
+    assert model_bench.ilfd_hz(parameters, 0, 0.2, VDD) == pytest.approx(
+        model_bench.frequency_hz(805.0 + 15 * 10.2 + 148.0, 4.0), rel=1e-9)
+    assert model_bench.ilfd_hz(parameters, 8, 0.945, VDD) == pytest.approx(
+        model_bench.frequency_hz(805.0 + 7 * 10.2 + 61.0, 4.0), rel=1e-9)
+    assert model_bench.ilfd_hz(parameters, 8, 0.2, VDD) < model_bench.ilfd_hz(parameters, 8, 1.6, VDD)
+
+
+def test_ilfd_fit_recovers_known_capacitances():
+    parameters = full_parameters(KNOWN)
+    points = synthetic_ilfd_points(parameters)
+    fitted = model_bench.fit_ilfd(points)
+    for name in ("ilfd_c0_ff", "ilfd_copy_low_ff", "ilfd_copy_held_ff", "ilfd_unit_ff"):
+        assert fitted[name] == pytest.approx(KNOWN_ILFD[name], rel=1e-9, abs=1e-9), name
+    error, _ = model_bench.compare_ilfd(dict(parameters, **fitted), points, VDD)
+    assert error < 1e-9
+
+
+def test_ilfd_fit_residual_and_swapped_codes():
+    parameters = full_parameters(KNOWN)
+    points = synthetic_ilfd_points(parameters)
+    points[(8, "low")] = (points[(8, "low")][0] * 1.003, 0.2)
+    fitted = model_bench.fit_ilfd(points)
+    error, where = model_bench.compare_ilfd(dict(parameters, **fitted), points, VDD)
+    assert 0.1 < error < 0.3 and where == (8, "low")
+    swapped = {({0: 15, 15: 0}.get(code, code), tune): value
+               for (code, tune), value in synthetic_ilfd_points(parameters).items()}
+    with pytest.raises(BenchError, match="not positive"):
+        model_bench.fit_ilfd(swapped)
+    del points[(15, "high")]
+    with pytest.raises(BenchError, match="high tune point of the ILFD at code 15"):
+        model_bench.fit_ilfd(points)
+
+
+def test_lock_range_follows_the_tail_injection_relation():
+    # (1/2Q)(2/pi)(Iinj/Iosc) with Q = 10 and Iinj/Iosc = 0.5 is 1/(20 pi)
+    parameters = dict(full_parameters(KNOWN), injection_ratio=0.5)
+    assert model_bench.lock_half_width(parameters) == pytest.approx(1 / (20 * math.pi), rel=1e-12)
+    assert model_bench.lock_half_width(dict(parameters, ilfd_q=5.0)) == pytest.approx(1 / (10 * math.pi))
+
+
+def centred(parameters, code, vctl):
+    """The ILFD's fixed capacitance set so that it runs at exactly half the VCO."""
+    half = model_bench.model_hz(parameters, code, vctl, VDD) / 2
+    total = model_bench.capacitance_ff(half, parameters["ilfd_inductance_nh"])
+    rest = parameters["ilfd_unit_ff"] * (15 - code) + model_bench.copy_ff(parameters, vctl, VDD)
+    return dict(parameters, ilfd_c0_ff=total - rest)
+
+
+def test_model_edges_known_answer_and_sign():
+    parameters = centred(full_parameters(KNOWN), 8, 0.2)
+    width = 0.02
+    low, high = model_bench.model_edges(parameters, 8, 0.2, VDD, width)
+    assert low == pytest.approx((1 - 1 / 1.02) * 100, rel=1e-6)
+    assert high == pytest.approx((1 / 0.98 - 1) * 100, rel=1e-6)
+    # an ILFD that runs high has further to fall and less room above
+    above = dict(parameters, ilfd_c0_ff=parameters["ilfd_c0_ff"] - 10.0)
+    low_above, high_above = model_bench.model_edges(above, 8, 0.2, VDD, width)
+    assert low_above > low + 0.3 and high_above < high - 0.3
+    assert low_above - low == pytest.approx(high - high_above, rel=0.05)
+
+
+def test_injection_fit_recovers_its_ratio():
+    parameters = full_parameters(KNOWN)
+    vdd_edges = {}
+    for code in model_bench.EDGE_CODES:
+        for end in model_bench.ENDS:
+            vdd_edges[(code, end)] = model_bench.model_edges(parameters, code, model_bench.end_level(end, VDD), VDD)
+    assert model_bench.fit_injection(parameters, vdd_edges, VDD) == pytest.approx(0.8, rel=1e-4)
+    wider = {key: (low + 0.5, high + 0.5) for key, (low, high) in vdd_edges.items()}
+    ratio = model_bench.fit_injection(parameters, wider, VDD)
+    assert model_bench.lock_half_width(dict(parameters, injection_ratio=ratio)) == pytest.approx(
+        model_bench.lock_half_width(parameters) + 0.005, abs=3e-4)
+
+
+def test_lock_edge_table_is_read_by_corner():
+    edges = model_bench.read_lock_edges(EDGES, "tt")
+    assert edges[(0, "low")] == (2.86, 2.27)
+    assert edges[(15, "high")] == (2.81, 2.89)
+    assert len(edges) == 6
+    with pytest.raises(BenchError, match="no lock edge at slow"):
+        model_bench.read_lock_edges(EDGES, "slow")
+    assert model_bench.edges_source(EDGES) == "make lockedges on commit 0123abc"
+
+
+def test_bad_lock_edge_tables_fail(tmp_path):
+    text = EDGES.read_text()
+    cases = {
+        "bound": (text.replace("| 3.10 | 2.57 |", "| >3.10 | 2.57 |"), "only a bound"),
+        "garbled": (text.replace("| 3.10 | 2.57 |", "| 3.1O | 2.57 |"), "not numeric"),
+        "twice": (text + "| 8 | tt | low | 3.04 | 2.40 | 2.40 |\n", "twice"),
+        "short": (text.replace("| 8 | tt | low | 3.04 | 2.40 | 2.40 |\n", ""), "no lock edge"),
+        "cells": (text.replace("| 8 | tt | low | 3.04 | 2.40 | 2.40 |", "| 8 | tt | low | 3.04 | 2.40 |"),
+                  "not understood"),
+    }
+    for name, (body, message) in cases.items():
+        path = tmp_path / f"{name}.md"
+        path.write_text(body)
+        with pytest.raises(BenchError, match=message):
+            model_bench.read_lock_edges(path, "tt")
+    with pytest.raises(BenchError, match="cannot read"):
+        model_bench.read_lock_edges(tmp_path / "absent.md", "tt")
+    unnamed = tmp_path / "unnamed.md"
+    unnamed.write_text(text.split("\n", 1)[1])
+    with pytest.raises(BenchError, match="does not name"):
+        model_bench.edges_source(unnamed)
+
+
 # MEASUREMENT
 def sine_record(f_first, f_second, t_step, stop=14.6e-9, step=2e-12, amplitude=0.6):
     time = np.arange(0.0, stop, step)
@@ -188,7 +323,7 @@ def test_garbled_record_fails(tmp_path):
 
 # SEARCH
 def search_text(rows):
-    return "\n".join(f"search {t} {b} {us} {lo} {hi} {lock}" for t, b, us, lo, hi, lock in rows) + "\n"
+    return "\n".join(f"search {t} {b} {us} {lo} {hi} {lock} {lock}" for t, b, us, lo, hi, lock in rows) + "\n"
 
 
 def test_search_margin_known_answer_in_both_orders():
@@ -221,8 +356,8 @@ def test_model_in_icarus_matches_the_fit(tmp_path):
     targets = (2400, 2441, 2483)
     results = model_bench.run_search(tmp_path, params_path, VDD, targets=targets)
     for target in targets:
-        band, search_us, f_low, f_high, locked = results[target]
-        assert locked and 13.0 < search_us < 14.0
+        band, search_us, f_low, f_high, locked_low, locked_high = results[target]
+        assert locked_low and locked_high and 13.0 < search_us < 14.0
         assert f_low * 1e9 == pytest.approx(model_bench.model_hz(parameters, band, 0.2, VDD), rel=1e-7)
         assert f_high * 1e9 == pytest.approx(model_bench.model_hz(parameters, band, 1.6, VDD), rel=1e-7)
         assert f_low * 500 <= target <= f_high * 500
@@ -238,6 +373,7 @@ def test_model_refuses_a_bad_parameter_file(tmp_path):
         "missing": text.replace("unit2_ff", "# unit2_ff"),
         "unknown": text + "unit4_ff 3\n",
         "garbled": text.replace("lock_ns 24.8", "lock_ns 24.8 ns"),
+        "no injection": text.replace("injection_ratio 0.8", "injection_ratio 0"),
     }
     for name, body in cases.items():
         path = tmp_path / f"{name}.txt"
@@ -246,6 +382,30 @@ def test_model_refuses_a_bad_parameter_file(tmp_path):
             model_bench.run_search(tmp_path, path, VDD, targets=(2440,))
     with pytest.raises(BenchError, match="Icarus failed"):
         model_bench.run_search(tmp_path, tmp_path / "absent.txt", VDD, targets=(2440,))
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_in_icarus_loses_lock_where_the_equation_does(tmp_path):
+    # The ILFD centred on half the VCO at the low end of code 8, with a lock
+    # range too narrow for the high end, where the copy leaves it behind.
+    parameters = full_parameters(model_bench.fit(synthetic_points(), VDD))
+    parameters = centred(parameters, 8, 0.2)
+    parameters["ilfd_copy_low_ff"] = 120.0
+    parameters["injection_ratio"] = 0.3
+    width = model_bench.lock_half_width(parameters)
+    params_path = tmp_path / "params.txt"
+    model_bench.write_parameters(params_path, parameters, "tt", VDD, 27)
+    targets = tuple(range(2400, 2484, 6))
+    results = model_bench.run_search(tmp_path, params_path, VDD, targets=targets)
+    flags = set()
+    for band, _, _, _, locked_low, locked_high in results.values():
+        for end, locked in zip(model_bench.ENDS, (locked_low, locked_high)):
+            level = model_bench.end_level(end, VDD)
+            offset = abs(model_bench.model_hz(parameters, band, level, VDD) / 2
+                         / model_bench.ilfd_hz(parameters, band, level, VDD) - 1)
+            assert locked == (offset <= width), (band, end)
+            flags.add(locked)
+    assert flags == {True, False}
 
 
 # COMMAND
