@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 RTL := rtl/ocalock_ctrl.sv
 
-.PHONY: all netlists logic model model-params flow layout layout-plot wake plots crossings lockedges calibrate calibrate-chain calibrate-step test test-scripts signoff clean
+.PHONY: all netlists logic model model-params flow layout layout-plot wake plots crossings lockedges calibrate calibrate-chain calibrate-step pushing test test-scripts signoff clean
 
 all: netlists logic layout
 
@@ -162,6 +162,15 @@ calibrate-chain:
 calibrate-step: all
 	signoff sim bench/calibrate.toml calibrate_step --corner tt --samples 0 --at step=1e-12,2e-12,3e-12,4e-12 --at order=0 --out $(BUILD)/calibrate/step_trap -j 4
 	signoff sim bench/calibrate.toml calibrate_step --corner tt --samples 0 --at step=3e-12,4e-12 --at order=3 --out $(BUILD)/calibrate/step_gear -j 2
+
+# SUPPLY PUSHING
+# Outside CI: the VCO's supply pushing beside its fine-tune gain at band 8, one
+# wake with a supply step and a vtune step at each corner.
+PUSHING_OUT := $(BUILD)/pushing/make
+
+pushing: all
+	signoff sim bench/pushing.toml pushing --corner tt,slow,fast --samples 0 -j 3 --out $(PUSHING_OUT)
+	$(PYTHON) scripts/pushing.py --table $(foreach corner,tt slow fast,$(corner)=$(PUSHING_OUT)/spec/pushing/$(corner)/pushing.txt)
 
 # CHECKS
 test-scripts:
