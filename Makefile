@@ -186,7 +186,7 @@ test: all
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	$(PYTHON) -m pytest -q tests || status=$$?; \
-	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"; \
 	exit $$status
 
 clean:

@@ -8,7 +8,7 @@ riref vdd iref 1meg
 ciref iref 0 100f
 
 * BIAS, VCO, BUFFER AND DIVIDER
-xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
+xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c ib_tune bias
 xcore vdd 0 vctl lo_p lo_n ib_vco ib_buf ib_ilfd en enb b0 b1 b2 b3 lo_core
 
 * LO LOAD

@@ -28,7 +28,7 @@ vmid mid_drive 0 0
 rmid mid_drive mid 300
 vmidb midb_drive 0 {vdd}
 rmidb midb_drive midb 300
-xtune vdd 0 vtune vctl mid midb en enb tune_hold
+xtune vdd 0 vtune vctl mid midb en ib_tune tune_hold
 cw_vctl vctl 0 20f
 
 .control

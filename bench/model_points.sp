@@ -37,7 +37,7 @@ vmid mid_drive 0 {mid_level}
 rmid mid_drive mid 300
 vmidb midb_drive 0 {vdd - mid_level}
 rmidb midb_drive midb 300
-xtune vdd 0 vtune vctl mid midb en enb tune_hold
+xtune vdd 0 vtune vctl mid midb en ib_tune tune_hold
 cw_vctl vctl 0 20f
 
 * START-UP KICK

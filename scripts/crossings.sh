@@ -20,5 +20,12 @@ signoff sim "$config" startup coverage lockrange powerdown --corner "$corners" -
 signoff sim "$config" wake --corner "$corners" --at band=15 \
   -j "$jobs" --out "$out/wake" >"$out/wake.log" 2>&1 || status=$?
 
-cat "$out/blocks.log" "$out/wake.log"
+# MODEL AT HOT, LOW SUPPLY
+# The search margin where the held level sits furthest from mid-span. The
+# model bench takes the lock time and lock edges of the locked corner of the
+# same process there.
+signoff sim "$config" model --corner ff_hot_low,ss_hot_low --samples 0 \
+  -j "$jobs" --out "$out/model" >"$out/model.log" 2>&1 || status=$?
+
+cat "$out/blocks.log" "$out/wake.log" "$out/model.log"
 exit $status

@@ -12,10 +12,10 @@ xctrl vdd vss enable rst_n clk_ref clk_count band_ovr_en band_ovr_3 band_ovr_2 b
 xmidinv mid vss vss vdd vdd midb sky130_fd_sc_hd__inv_2
 
 * BIAS
-xbias vdd vss iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c bias
+xbias vdd vss iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c ib_tune bias
 
 * FINE TUNE
-xtune vdd vss vtune vctl mid midb en enb tune_hold
+xtune vdd vss vtune vctl mid midb en ib_tune tune_hold
 
 * VCO, BUFFER AND DIVIDER
 xcore vdd vss vctl lo_p lo_n ib_vco ib_buf ib_ilfd en enb band_0 band_1 band_2 band_3 lo_core
@@ -32,6 +32,7 @@ cw_ib_cml1 ib_cml1 vss 15f
 cw_ib_cml2 ib_cml2 vss 15f
 cw_ib_cml3 ib_cml3 vss 15f
 cw_ib_c2c ib_c2c vss 15f
+cw_ib_tune ib_tune vss 15f
 cw_vctl vctl vss 20f
 cw_en en vss 40f
 cw_enb enb vss 40f
