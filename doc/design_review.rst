@@ -5,8 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. The table keeps each failing case they showed, how
 we handle it now, and the run that covers it. A second pass over the plan added
 R9 and R10. R11 to R22 come from the review of the first cut on transistors and
-of the plan revised after it. R23, R30 and R31 come from the review of the
-macro with its model, search and flow, and concern the transistor calibration.
+of the plan revised after it. R23 to R34 come from the review of the macro
+with its model, search and flow, and of the plan revised after it. R33 and R34
+concern a warm-wake mode that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -191,12 +192,10 @@ macro with its model, search and flow, and concern the transistor calibration.
      - A divider ratio cannot hold the fine-tune centre within 45 to 55% at
        every corner.
      - high
-     - The held level comes from a replica in tune_hold that mixes a share
-       of VDD with the Vsg of a wide varactor-like pfet diode, and sits at 48
-       to 50% of the span at tt, slow and fast. At 85 C and 1.62 V it sits at
-       58% (ss) and 63% (ff), because the varactor's step follows VDD almost
-       one for one, which a mix of VDD and diodes cannot copy; that case
-       stands in signoff/pending.
+     - The held level comes from a replica of the varactor's C-V step in
+       tune_hold. A first replica mixed a share of VDD with the Vsg of a wide
+       pfet diode and sat at 48 to 50% of the span at tt, slow and fast, but
+       at 58% (ss) and 63% (ff) at 85 C and 1.62 V; its successor is R28's.
      - coverage prints held_pos7_pct and held_pos8_pct at every corner.
    * - R21
      - A 1.95 V peak budget failed by construction at 1.98 V, and the wake
@@ -228,6 +227,71 @@ macro with its model, search and flow, and concern the transistor calibration.
      - ``make calibrate`` on commit ed87796: band 9 as the model's, the chain
        held, every decision further from its threshold than the step's
        error; its record beside the model's path at 2440 MHz in the README.
+   * - R24
+     - The model's divider was one constant (offset 0, a lock range typed in
+       from one run), so it could never lose lock at a code or a fine-tune
+       end, and the lock-range relation was not in it.
+     - high
+     - The model's ILFD is a second tank, f = 1/(2 pi sqrt(L_d (C0_d +
+       bank_d(code) + Ccopy(vctl)))), fitted at each corner from the ILFD's
+       free-running frequency with its injection opened (codes 0, 8 and 15
+       at the three fine-tune levels, bench/ilfd_points.sp). It holds half
+       the VCO while the two differ by less than f_ILFD (1/2Q)(2/pi)(Iinj/Iosc),
+       and runs at f_ILFD otherwise. Iinj/Iosc is fitted at each corner to
+       the make lockedges table kept in model/lock_edges.md.
+     - model bench: its lock edges beside the recorded ones and their worst
+       difference (lock_edge_error_pct), the lock at both fine-tune ends of
+       every chosen band checked against the equation in Python; a script
+       test in which the model in Icarus loses lock where the equation does.
+   * - R25
+     - Only the typical parameter set was committed, from a tree with local
+       changes.
+     - medium
+     - ``make model-params`` runs the model bench at tt, slow and fast and
+       keeps the three sets in model/, each headed by its commit and by the
+       lock-edge run its injection is fitted to.
+     - reading model/; the model bench in CI writes the same sets again.
+   * - R26
+     - A chip-level testbench that held enable low from time zero, with
+       every input set by its declaration and no reset edge, read an unknown
+       band on its first wake.
+     - high
+     - The model hands enable and rst_n to the logic as unknown for the
+       first femtosecond, so the level present at time zero reaches the
+       edge-triggered reset as an edge. The model warns when both are high
+       from time zero, because silicon then starts from random registers.
+     - logic bench, power-up case (bench/logic_powerup_tb.sv): enable low,
+       enable and rst_n low, and rst_n low with enable high, each from time
+       zero; its registers in reset before the first wake, and the first
+       search's band equal to the second's. The planted fault
+       model_powerup_edge, which takes the pins straight, fails it.
+   * - R27
+     - The README said that CI exceeded its 150 CPU minutes, from times
+       taken beside two calibration runs.
+     - low
+     - CI_FIGURES
+     - CI_RUNS
+   * - R28
+     - At 85 C and 1.62 V the held level sat at 57.5% (ss) and 62.7% (ff)
+       of the span, and the search margin there was only estimated.
+     - medium
+     - tune_hold's replica is VDD less the Vsg gap of a long pfet diode in
+       strong inversion and a follower of the varactor's fingers in weak
+       inversion, fed with 31 uA from the bias block and scaled by 0.913. The
+       threshold cancels, and the rest follows the step's 0.8 V per volt of
+       VDD and its fall with temperature. The held level sits at 47.8 to
+       53.8% of the span at tt, slow, fast and the six crossings.
+     - coverage at every corner; ``make crossings``, which runs coverage and
+       the model bench at 85 C and 1.62 V (search margin in the datasheet's
+       crossed corners).
+   * - R29
+     - Eight leaf schematics were still grids of devices with net labels.
+     - low
+     - Each is drawn as its circuit reads, with wires and the sizing notes
+       beside the devices. The netlists that xschem writes from the drawn
+       sheets were compared line by line with those of the grids and are
+       equal, except where a circuit changed (R28).
+     - reading the schematics; the netlist comparison.
    * - R30
      - A chain that presets only the decisions, or presets at reset release,
        decides its last step by construction: DECIDE reads both counts, and
@@ -252,3 +316,28 @@ macro with its model, search and flow, and concern the transistor calibration.
        3 ps. The record states that error and names any decision closer to
        its threshold than it.
      - ``make calibrate-step``, the study's table in the README.
+   * - R32
+     - A step chosen on a short wake cannot set the wake and lockrange steps,
+       and the drawn ILFD will add its own sign-off, model points and
+       parasitics to CI.
+     - medium
+     - The wake and lockrange benches keep their steps, each judged on the
+       whole bench at every corner (README, CPU time). The drawn ILFD is
+       not built yet; its additions are to be priced from quiet runs before
+       they go in, and a run pinned to two cores timed then.
+     - the whole benches at every corner in CI; the CPU time in the README.
+   * - R33
+     - A warm wake that accepted a retained code on one count would know
+       only which side of the target that code lies.
+     - high
+     - Belongs to the warm-wake mode, which is not built. The plan asks for
+       a two-sided acceptance test within a little under half the least
+       band step, and the full search otherwise.
+     - none yet; the plan names a warm-mode logic bench.
+   * - R34
+     - A warm fallback with a 100-cycle verify window before the full
+       search would take 16.66 us.
+     - medium
+     - Belongs to the warm-wake mode, which is not built. The plan asks for
+       a 64-cycle verify window, 15.5 us in the fallback.
+     - none yet; the plan names the model bench in warm mode.

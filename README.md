@@ -2,7 +2,7 @@
 
 ocalock is the LO macro of a SKY130 2.4 GHz transmitter that sleeps between packets. An NMOS cross-coupled LC VCO near 4.9 GHz drives, through a common-source buffer, the PMOS tail of an injection-locked divide-by-2 (ILFD), which gives a differential LO from 2.400 to 2.4835 GHz. Three resistor-loaded CML divide-by-2 stages and a CML-to-CMOS converter bring the LO down to a counter clock at f_VCO/16. The VCO and the ILFD each have a 4-bit MIM bank on one shared band code, so the divider's free-running frequency tracks half the VCO across the band. The macro runs from one supply of 1.62 to 1.98 V over -40 to 85 C and powers down completely when enable is low.
 
-At each wake-up the calibration logic counts the counter clock for 100 cycles of a 32 MHz reference and binary-searches the band code, with the fine tune held near the middle of its span, and the band is set 13.3 us after enable. A timed real-number SystemVerilog model, fitted to 48 transistor points at each corner, runs that search for every target. The analog macro is built on transistors and meets its rows at the tt, slow and fast corners, with mismatch where the specification asks for it. The VCO core (the cross-coupled pair, its tail and the switched bank) is drawn in Magic, and every macro bench simulates it as extracted. The logic goes through the kit's stock OpenROAD flow.
+At each wake-up the calibration logic counts the counter clock for 100 cycles of a 32 MHz reference and binary-searches the band code, with the fine tune held near the middle of its span, and the band is set 13.3 us after enable. A timed real-number SystemVerilog model, fitted at each corner to 48 transistor points of the VCO and 9 of the free-running divider and to the divider's recorded lock edges, runs that search for every target. The analog macro is built on transistors and meets its rows at the tt, slow and fast corners, with mismatch where the specification asks for it. The VCO core (the cross-coupled pair, its tail and the switched bank) is drawn in Magic, and every macro bench simulates it as extracted. The logic goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -61,7 +61,7 @@ The wake plot is drawn by scripts/plot_wake.py (`make plots`) from the record of
 
 ### Fine tune and coverage
 
-The coverage bench runs the extracted VCO core with its varactor, buffer and ILFD load, at codes 0, 7, 8 and 15. tune_hold holds vctl, while the search counts, at a level made by a replica of the varactor's C-V step: a share of VDD mixed with a share of the Vsg of a wide pfet diode with the varactor's fingers. Its place in the fine-tune span is printed at codes 7 and 8. The table is the clean-clone CI run of commit 7171aa4.
+The coverage bench runs the extracted VCO core with its varactor, buffer and ILFD load, at codes 0, 7, 8 and 15. tune_hold holds vctl, while the search counts, at a level made by a replica of the varactor's C-V step. A long pfet diode in strong inversion (W = 16 um, L = 2 um) and a source follower made of the varactor's own fingers in weak inversion (W = 600 um, L = 0.18 um, well on its source) share one gate, fed with 31 uA from the bias block. The follower's source sits at VDD less the difference of the two gate voltages, and a divider holds 0.913 of it. The pfet threshold cancels in that difference, and what remains grows with temperature as the step's distance from VDD does, so the held level follows the step at about 0.8 V per volt of VDD and falls 1.3 mV/K, as the step does. The replica draws about 57 uA at tt while enable is high and nothing while it is low. The held level's place in the fine-tune span is printed at codes 7 and 8. The table is the clean-clone CI run of commit 7171aa4.
 
 | Corner | f_min (GHz) | f_max (GHz) | Overlap 7/8 | Span / band step | Held level | Place in span (7 / 8) |
 |---|---|---|---|---|---|---|
@@ -73,21 +73,47 @@ The span is the smaller of the spans at codes 7 and 8, in steps of the larger of
 
 ### Model and band search
 
-model/ocalock_model.sv wraps ocalock_ctrl and a real-number view of the analog blocks (model/ocalock_analog.sv). The VCO runs at f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))), with Cvar taken at 0.2 V, the held level and vdd - 0.2 V and joined by a quadratic. The divider is locked while the ILFD's offset from f_VCO/2 lies inside its lock range, and the LO and clk_count start after a bias delay and a lock time. The model also gives the running and power-down currents. Its parameters are read at time 0 from a file (`+ocalock_params=`), one set a corner.
+model/ocalock_model.sv wraps ocalock_ctrl and a real-number view of the analog blocks (model/ocalock_analog.sv). Both tanks follow their equations:
 
-The model bench (scripts/model_bench.py) makes those parameters at each corner from transistors. It simulates every code at the three fine-tune levels (48 points) with the extracted VCO core, its varactor, buffer, ILFD load and tune_hold, fits L·C to codes 0, 1, 2, 4, 8 and 15 only, and compares the model with all 48 points. It then runs the band search in Icarus around the model for every target from 2400 to 2483 MHz, each a fresh wake. Each even code starts from its own operating point and only bit 0 is switched, because a bank unit that turns on takes 7 to 10 ns to settle. The lock time, the ILFD's lock range, the currents and the CML chain's free-running rate are not measured by the bench, and are typed in from the recorded runs (named beside them in the script). model/params_tt.txt is the typical set, generated by the bench.
+- VCO: f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))), L = 1 nH, with a bank unit fitted for each code bit and Cvar taken at 0.2 V, the held level and vdd - 0.2 V and joined by a quadratic.
+- ILFD: f_ILFD = 1/(2π·sqrt(L_d·(C0_d + (15 - code)·C_unit,d + Ccopy(vctl)))), L_d = 4 nH, its bank binary on the same code and its fine-tune copy joined like Cvar.
+- Divider lock: the ILFD holds f_VCO/2 while |f_VCO/2 - f_ILFD| is at most f_ILFD·(1/2Q)(2/π)(Iinj/Iosc), with Q = 10 (coil_4n at its own frequency), and runs free at f_ILFD otherwise. The 2/π is that of tail injection, which reaches the pair's differential current only through mixing (the architecture's section Blocks, divider lock).
 
-| Corner | Held level | Agreement (worst of 48) | f_min / f_max | Least overlap | Search time | Least margin (target, band) |
-|---|---|---|---|---|---|---|
-| tt | 0.944 V | 0.025% | 4.493 / 5.271 GHz | 73.2% | 13.32 us | 36.2% (2439 MHz, band 9) |
-| slow | 0.928 V | 0.029% | 4.312 / 5.101 GHz | 66.1% | 13.32 us | 31.3% (2444 MHz, band 13) |
-| fast | 0.956 V | 0.027% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 36.1% (2431 MHz, band 4) |
+The LO and clk_count start after a bias delay and a lock time, and the model gives the running and power-down currents. Its parameters are read at time 0 from a file (`+ocalock_params=`), one set a corner. model/params_tt.txt, params_slow.txt and params_fast.txt are generated by `make model-params` (the model bench at each corner) on commit 1f8e165, and each names its commit and the lock-edge run that its injection is fitted to.
 
-The search margin is the distance of the target LO frequency from the nearer edge of the chosen band's fine-tune span, as a share of that span, for the worst target. The counter resolves 2.56 MHz of LO, so a target near the middle between two codes may go to either.
+The model bench (scripts/model_bench.py) makes those parameters at each corner from transistors:
+
+- The VCO at every code and the three fine-tune levels (48 points), with the extracted VCO core, its varactor, buffer, ILFD load and tune_hold, fitted to codes 0, 1, 2, 4, 8 and 15 only and compared at all 48 points (model_agreement). Each even code starts from its own operating point and only bit 0 is switched, because a bank unit that turns on takes 7 to 10 ns to settle.
+- The ILFD free-running with its injection opened (the buffer in place with its inputs at the tank's DC level) at codes 0, 8 and 15 and the same three levels (bench/ilfd_points.sp, 9 points, about 15 CPU seconds a corner), fitted and compared in the same way (ilfd_error_pct).
+- Iinj/Iosc, fitted in least squares to the twelve lock edges of its corner in model/lock_edges.md, which `make lockedges` writes. The bench prints the model's edges beside the recorded ones, and their worst difference as lock_edge_error_pct.
+- The band search in Icarus around the model for every target from 2400 to 2483 MHz, each a fresh wake. After each search the bench checks in Python that the divider's lock at both fine-tune ends of the chosen band is what the equations give, and fails if it is lost.
+
+The lock time, the currents and the CML chain's free-running rate are not measured by the bench, and are typed in from the recorded runs named beside them in the script.
+
+| Corner | Held level | VCO agreement (48) | ILFD agreement (9) | Iinj/Iosc (lock range) | Lock edges, worst difference | Least overlap | Search time | Least margin (target, band) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.962 V | 0.024% | 0.030% | 0.857 (±2.73%) | 0.29% | 73.3% | 13.32 us | 36.0% (2482 MHz, band 11) |
+| slow | 0.935 V | 0.029% | 0.022% | 0.850 (±2.71%) | 0.40% | 66.1% | 13.32 us | 32.7% (2471 MHz, band 13) |
+| fast | 1.000 V | 0.028% | 0.059% | 0.764 (±2.43%) | 0.42% | 78.3% | 13.32 us | 37.4% (2400 MHz, band 1) |
+
+The table is `make model-params` on commit 1f8e165 (5.4 CPU minutes for the three corners, quiet machine). The search margin is the distance of the target LO frequency from the nearer edge of the chosen band's fine-tune span, as a share of that span, for the worst target. The counter resolves 2.56 MHz of LO, so a target near the middle between two codes may go to either. The lock edges of the model and of the transistors, in % of f_VCO/2, at tt:
+
+| Code | End | ILFD low by, model | transistors | ILFD high by, model | transistors |
+|---|---|---|---|---|---|
+| 0 | low | 2.81 | 2.79 | 2.65 | 2.36 |
+| 0 | high | 2.61 | 2.66 | 2.86 | 2.62 |
+| 8 | low | 2.82 | 2.95 | 2.63 | 2.50 |
+| 8 | high | 2.59 | 2.77 | 2.87 | 2.77 |
+| 15 | low | 2.85 | 3.02 | 2.60 | 2.66 |
+| 15 | high | 2.59 | 2.70 | 2.87 | 3.01 |
+
+One Iinj/Iosc a corner cannot follow two things that the transistors show. Their lock range widens from code 0 to code 15 (5.15% to 5.71% in all at tt, 4.97% to 5.82% at slow), and the locked divider's centre sits up to about 0.2% above its free-running frequency with the injection opened. The worst difference (0.42%, fast, code 15, high end) is about a sixth of the lock range, and every model edge at every corner stays at least 2.19% from the operating point, where the transistors hold at least 1.92%.
+
+A chip-level testbench may start the model with enable low, or rst_n low, from time zero, with every input set by its declaration: the model hands the logic enable and rst_n as unknown for the first femtosecond, so the level at time zero resets it as it holds silicon in reset, and the first wake searches from reset. With both high from time zero the model warns, because silicon then starts from random registers.
 
 ### Logic
 
-rtl/ocalock_ctrl.sv holds the reset synchroniser, the band mux, the 11-bit counter with its early carry and the search. It has 64 registers and about 480 gates. bench/logic_tb.sv checks it around the model at the typical parameters: every target from 2400 to 2483 MHz (band, search time, the four windows of exactly 3125 ns and each count within one of f_VCO/16 x 3.125 us), two wakes with different targets, enable dropped inside a count window, the override changed while running, clk_ref stopped, and targets below and above the band. bench/logic_reset_tb.sv starts with every input unknown and fails on any X or Z at an output after each reset. The logic bench gives 0 failed checks and 0 unknowns (clean-clone CI run of commit 7171aa4).
+rtl/ocalock_ctrl.sv holds the reset synchroniser, the band mux, the 11-bit counter with its early carry and the search. It has 64 registers and about 480 gates. bench/logic_tb.sv checks it around the model at the typical parameters: every target from 2400 to 2483 MHz (band, search time, the four windows of exactly 3125 ns and each count within one of f_VCO/16 x 3.125 us), two wakes with different targets, enable dropped inside a count window, the override changed while running, clk_ref stopped, and targets below and above the band. bench/logic_reset_tb.sv starts with every input unknown and fails on any X or Z at an output after each reset. bench/logic_powerup_tb.sv starts three models from time zero with every input set by its declaration and no reset edge (enable low; enable and rst_n low; rst_n low with enable high), and checks that each holds its registers in reset and that its first search chooses the band of its second; its failures count in the logic bench's figure, and the planted fault model_powerup_edge, which hands the logic its pins straight, fails it. The logic bench gives 0 failed checks and 0 unknowns (clean-clone CI run of commit 7171aa4).
 
 The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_sc_hd at the ss_n40C_1v60 and ff_100C_1v95 Liberty corners with a 5% derate, clk_count at 2.9 ns and clk_ref at 31.25 ns. In the clean-clone CI run of commit 7171aa4 the routed logic had 0.063 ns of setup slack (the clk_count counter at the slow corner), 0.220 ns of hold slack, no routing DRC violation and no antenna violation, with about 900 cells besides fill and tap cells. The kit's half-adder cells left the counter 0.48 ns short at slow, so the flow leaves the incrementers to ABC.
 
@@ -132,7 +158,7 @@ A window of 3.48 us took 25 CPU minutes here, about 0.43 CPU seconds a ns. One c
 
 ### Lock edges, crossed corners, power-down and peak voltages
 
-The datasheet holds the divider's lock edges at each fine-tune end (`make lockedges`, 1.83% least margin against the 0.7% planned), the crossed corners of supply, temperature and process (`make crossings`), the power-down current by block and the peak device voltages with their stated exceptions.
+The datasheet holds the divider's lock edges at each fine-tune end (`make lockedges`, 1.92% least margin against the 0.7% planned), the crossed corners of supply, temperature and process (`make crossings`), the power-down current by block and the peak device voltages with their stated exceptions.
 
 ## Drawn VCO core
 
@@ -152,6 +178,7 @@ Magic writes every finger as its own device. scripts/merge_fingers.py merges the
 | varactor_length | both varactor devices drawn at L = 0.5 um instead of 0.18 um, so each carries about 2.8 times its capacitance | vco_startup (startup bench) |
 | strap_via_missing | the via4 of every outn bank strap left out, so the bank's outn plates are cut from the tank | LVS of vco_core |
 | count_window_short | the count window closed after 99 reference cycles instead of 100 | logic_bench (logic bench) |
+| model_powerup_edge | the model hands enable and rst_n to the logic straight from its pins, so a level set at time zero never resets it | logic_bench (the power-up case of the logic bench) |
 
 Each is a patch in tests/faults/ applied to a copy of the project, whose first lines say that it is a deliberate test bug. The varactor slip moves the model's figures too: in a scratch run of the model bench at tt on the patched copy (commit 7171aa4), f_max fell from 5.271 to 4.935 GHz and the search margin to -11.9%, so model_coverage_high and search_margin missed as well, and the coverage bench's f_max read 4.928 GHz. CI catches it with the startup bench (27.95 ns against 25 ns at tt), which costs 2 CPU minutes where the coverage or model bench would cost 9 to 20.
 
@@ -192,7 +219,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 - `make wake` runs the main job: the whole macro wakes at band 8 at the typical corner, and it prints the VCO frequency, the LO frequency and the lock time.
 - `make test` builds everything from source (leaf netlists, logic, the drawn core's GDS and its extraction), runs `signoff run` on each configuration in signoff/ (ocalock.toml of kind models and vco_core.toml of kind analog), runs the tests of the measurement scripts and prints `signoff/pending`. The flow bench runs the stock OpenROAD flow itself, or reuses the routed design if `make flow` has built it. CI (`.ci/run`) installs what it uses and calls it.
 - `make model` compiles the real-number model, and `make flow` runs the logic through the stock flow.
-- `make calibrate`, `make calibrate-step`, `make crossings` and `make lockedges` run outside CI, and their results are recorded here and in the datasheet with the runs that made them. `make calibrate-chain` is also run by the script tests.
+- `make calibrate`, `make calibrate-step`, `make crossings`, `make lockedges`, `make model-params` and `make pushing` run outside CI, and their results are recorded here and in the datasheet with the runs that made them. `make lockedges` keeps its table in model/lock_edges.md and `make model-params` the parameter sets in model/; run them on a committed tree, so that each file names its commit. `make calibrate-chain` is also run by the script tests.
 
 ## Layout of the repository
 
@@ -202,7 +229,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 | layout/ | the Magic script that draws vco_core |
 | spice/ | levels above the leaves: vco, lo_core, divider_chain, the macro top ocalock and the d_cosim view of the logic with its pin buffers, which the calibration bench shares |
 | rtl/ | ocalock_ctrl and its flat-vector wrapper for d_cosim |
-| model/ | the real-number model of the macro and its typical parameters |
+| model/ | the real-number model of the macro, its parameters at every corner and the lock-edge table that its injection is fitted to |
 | flow/ | configuration, constraints and run script of the stock OpenROAD flow of the logic |
 | bench/ | ngspice testbenches, the Icarus benches of the logic and the model's search, the shared tank-peak control file, and the crossed-corner and calibration configurations |
 | scripts/ | synthesis, netlist conversion, finger merging, layout rendering and measurement scripts |

@@ -62,7 +62,7 @@ With band_ovr_en high, the code on band_ovr reaches both banks combinationally, 
 
 ### Band search
 
-With band_ovr_en low, every wake starts a fresh search. The logic releases its reset through a two-flop synchroniser on clk_ref and waits 4 reference cycles, so that the LO has started and the CML chain no longer runs free. tune_hold then holds vctl at a level made by a replica of the varactor's C-V step, near the middle of the fine-tune span. Each of 4 binary-search steps applies a trial code, waits 2 cycles, counts clk_count for exactly 100 cycles of clk_ref (3.125 us), and waits 3 cycles for the count to cross back. A bit is kept when 256 x count is at most 100 x lo_mhz, since the count is 0.390625 times the LO in MHz. Both codes that bracket the target are counted during the search, so the search ends on the nearer of the two. Code 0 is never counted when every trial lies above the target, and it is chosen when the target lies below code 1 by more than half of the step from code 1 to code 2.
+With band_ovr_en low, every wake starts a fresh search. The logic releases its reset through a two-flop synchroniser on clk_ref and waits 4 reference cycles, so that the LO has started and the CML chain no longer runs free. tune_hold then holds vctl at a level made by a replica of the varactor's C-V step, VDD less the Vsg gap of a pfet in strong inversion and a follower of the varactor's fingers in weak inversion, scaled by 0.913. It sits at 48 to 54% of the fine-tune span at every corner and crossing, and vctl settles on it with a time constant of about 17 ns. Each of 4 binary-search steps applies a trial code, waits 2 cycles, counts clk_count for exactly 100 cycles of clk_ref (3.125 us), and waits 3 cycles for the count to cross back. A bit is kept when 256 x count is at most 100 x lo_mhz, since the count is 0.390625 times the LO in MHz. Both codes that bracket the target are counted during the search, so the search ends on the nearer of the two. Code 0 is never counted when every trial lies above the target, and it is chosen when the target lies below code 1 by more than half of the step from code 1 to code 2.
 
 | Phase | Reference cycles | Time |
 |---|---|---|
@@ -77,7 +77,11 @@ The counter has 11 bits and stops at 2047. The carry out of its low 4 bits is re
 
 ### Power-down
 
-enable low holds every register in reset and stops clk_ref at an AND gate, so nothing toggles while clk_ref runs. Every block sits at a rail, the bias and gate-rail dividers are opened, clk_count is held low and ready is low.
+enable low holds every register in reset and stops clk_ref at an AND gate, so nothing toggles while clk_ref runs. Every block sits at a rail, the bias and gate-rail dividers are opened, clk_count is held low and ready is low. tune_hold's replica takes its current from the bias block, so it stops too.
+
+### Power-up
+
+enable or rst_n must be low while the supply comes up. Either holds every register in reset by its level, and the first wake then searches from reset. The model does the same from time zero for a testbench that sets enable or rst_n low by its declaration, and warns when both are high from time zero, since silicon would then start from random registers.
 
 ## Specification
 
@@ -123,19 +127,34 @@ The stretch row phase_noise gates nothing. Its figure is a Leeson estimate from 
 
 ### Tuning
 
-The model bench simulates 48 points on transistors at each corner (every code at vctl = 0.2 V, the held level and vdd - 0.2 V), fits f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))) to codes 0, 1, 2, 4, 8 and 15, and compares the model with all 48 points. The curves below are the model's at each corner, from the runs of the table above.
+The model bench simulates 48 points of the VCO on transistors at each corner (every code at vctl = 0.2 V, the held level and vdd - 0.2 V), fits f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))) to codes 0, 1, 2, 4, 8 and 15, and compares the model with all 48 points. It fits the ILFD's own tank in the same way to its free-running frequency with the injection opened, at codes 0, 8 and 15 and the same three levels, and its injection (Iinj/Iosc) to the divider lock edges below. The curves are the model's at each corner, from `make model-params` on commit 1f8e165 (5.4 CPU minutes for the three corners).
 
 ![Model tuning curves, tt](tuning_tt.png)
 ![Model tuning curves, slow](tuning_slow.png)
 ![Model tuning curves, fast](tuning_fast.png)
 
-| Corner | Held level | Agreement (worst of 48) | f_min / f_max | Least overlap | Search time | Least margin (target, band) |
-|---|---|---|---|---|---|---|
-| tt | 0.944 V | 0.025% | 4.493 / 5.271 GHz | 73.2% | 13.32 us | 36.2% (2439 MHz, band 9) |
-| slow | 0.928 V | 0.029% | 4.312 / 5.101 GHz | 66.1% | 13.32 us | 31.3% (2444 MHz, band 13) |
-| fast | 0.956 V | 0.027% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 36.1% (2431 MHz, band 4) |
+| Corner | Held level | VCO agreement (48) | ILFD agreement (9) | Iinj/Iosc (lock range) | Lock edges, worst difference | f_min / f_max | Least overlap | Search time | Least margin (target, band) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.962 V | 0.024% | 0.030% | 0.857 (±2.73%) | 0.29% | 4.493 / 5.271 GHz | 73.3% | 13.32 us | 36.0% (2482 MHz, band 11) |
+| slow | 0.935 V | 0.029% | 0.022% | 0.850 (±2.71%) | 0.40% | 4.312 / 5.101 GHz | 66.1% | 13.32 us | 32.7% (2471 MHz, band 13) |
+| fast | 1.000 V | 0.028% | 0.059% | 0.764 (±2.43%) | 0.42% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 37.4% (2400 MHz, band 1) |
 
-The model's bands overlap by 73 to 75% at every adjacent pair at tt, and the step between codes grows from 33 MHz at code 0 to 46 MHz at code 15.
+The model's bands overlap by 73 to 75% at every adjacent pair at tt, and the step between codes grows from 33 MHz at code 0 to 46 MHz at code 15. The parameter sets are model/params_tt.txt, params_slow.txt and params_fast.txt.
+
+### Supply pushing
+
+The macro has no regulator. The varactor sits between the tank, which is centred at VDD through its coil, and vctl, which is referred to ground, so a rise of VDD acts on the VCO as a fall of vtune does. `make pushing` wakes the macro at band 8 with vtune at VDD/2, steps the supply by 50 mV towards 1.8 V 300 ns after enable, and steps vtune by 20 mV 60 ns later (bench/pushing.sp, outside CI). Each frequency is taken over the last 20 ns of its plateau. The table is `make pushing` on commit 1251cf2, 2026-12-21 (13.6 CPU minutes for the three corners).
+
+| Corner | Code | VDD before / after (V) | f_VCO before / after (GHz) | Pushing (MHz/V) | Tuning gain (MHz/V) | Pushing / tuning gain |
+|---|---|---|---|---|---|---|
+| tt | 8 | 1.800 / 1.850 | 4.8481 / 4.8405 | -151.7 | 162.4 | -0.93 |
+| slow | 8 | 1.620 / 1.670 | 4.6606 / 4.6541 | -130.6 | 138.4 | -0.94 |
+| fast | 8 | 1.980 / 1.930 | 5.0323 / 5.0404 | -161.7 | 164.4 | -0.98 |
+
+- The varactor accounts for 93 to 98% of the pushing. The small remainder of the opposite sign is most likely the junction capacitances and the off bank plates, which follow VDD.
+- A supply that moves by 10 mV moves the VCO by about 1.5 MHz, the LO by about 0.75 MHz. A fine tune referred to VDD, or a regulated tank supply, would remove most of it.
+- The off bank plates are charged through source followers that end in subthreshold, so they creep upwards for microseconds after a wake: 100 ns after enable the VCO still drifted by about 3 kHz/ns at tt, and about a third of that at 300 ns. The pushing figures carry about 1% of that drift.
+- The tuning gain is the local slope at VDD/2. The transistor tuning curve is S-shaped (at code 8 and fast, about 58 MHz/V at both fine-tune ends and 168 MHz/V in the middle, from a vtune sweep in a scratch deck), while the model joins its three fitted levels by a quadratic, whose slope at VDD/2 is about 110 MHz/V at every corner. The model's frequency between its fitted levels is off by up to about 0.3% (-0.31% at 0.6 V, +0.25% at 1.4 V at fast, code 8), inside the specification's 0.5% but larger than the agreement at the fitted levels, and its tuning gain at mid-span reads about two thirds of the transistors'.
 
 ### Wake
 
@@ -145,51 +164,53 @@ The wake plot is the tt, band 8 run of the wake bench on commit 24ed65c. lock_ns
 
 ### Divider lock edges
 
-`make lockedges` locks the divider at each fine-tune end of codes 0, 8 and 15, then ramps a bench capacitance across the ILFD tank (pushing the ILFD low) or across the VCO tank (pushing it high) until the LO slips by a quarter cycle. The edge is given in % of f_VCO/2, and the margin is the nearer edge. The plan asks for at least 0.7%. The table is `scripts/lockedges.py --corners tt,slow,fast` on commit 24ed65c (drawn core extracted), 53 CPU minutes.
+`make lockedges` locks the divider at each fine-tune end of codes 0, 8 and 15, then ramps a bench capacitance across the ILFD tank (pushing the ILFD low) or across the VCO tank (pushing it high) until the LO slips by a quarter cycle. The edge is given in % of f_VCO/2, and the margin is the nearer edge. The plan asks for at least 0.7%. The table is `make lockedges` on commit c1a3116, 2026-12-21, at a 2 ps step (20.5 CPU minutes, 5.2 minutes on 4 cores, quiet machine). It is kept as model/lock_edges.md, to which the model bench fits each corner's Iinj/Iosc. An earlier run at a 5 ps step (commit 24ed65c) read every edge's centre about 0.075% high, because that step slows the VCO tank more than the ILFD's, and its least margin was 1.83%.
 
 | Code | Corner | End | ILFD low by (%) | ILFD high by (%) | Margin (%) |
 |---|---|---|---|---|---|
-| 0 | fast | high | 2.41 | 2.29 | 2.29 |
-| 0 | fast | low | 2.57 | 1.83 | 1.83 |
-| 0 | slow | high | 2.71 | 2.25 | 2.25 |
-| 0 | slow | low | 2.85 | 2.16 | 2.16 |
-| 0 | tt | high | 2.73 | 2.53 | 2.53 |
-| 0 | tt | low | 2.86 | 2.27 | 2.27 |
-| 8 | fast | high | 2.49 | 2.54 | 2.49 |
-| 8 | fast | low | 2.72 | 1.95 | 1.95 |
-| 8 | slow | high | 3.01 | 2.44 | 2.44 |
-| 8 | slow | low | 3.12 | 2.33 | 2.33 |
-| 8 | tt | high | 2.85 | 2.69 | 2.69 |
-| 8 | tt | low | 3.04 | 2.40 | 2.40 |
-| 15 | fast | high | 2.45 | 2.89 | 2.45 |
-| 15 | fast | low | 2.78 | 2.15 | 2.15 |
-| 15 | slow | high | 3.14 | 2.65 | 2.65 |
-| 15 | slow | low | 3.27 | 2.52 | 2.52 |
-| 15 | tt | high | 2.81 | 2.89 | 2.81 |
-| 15 | tt | low | 3.10 | 2.57 | 2.57 |
+| 0 | fast | high | 2.34 | 2.39 | 2.34 |
+| 0 | fast | low | 2.52 | 1.92 | 1.92 |
+| 0 | slow | high | 2.64 | 2.33 | 2.33 |
+| 0 | slow | low | 2.79 | 2.24 | 2.24 |
+| 0 | tt | high | 2.66 | 2.62 | 2.62 |
+| 0 | tt | low | 2.79 | 2.36 | 2.36 |
+| 8 | fast | high | 2.39 | 2.65 | 2.39 |
+| 8 | fast | low | 2.63 | 2.05 | 2.05 |
+| 8 | slow | high | 2.92 | 2.54 | 2.54 |
+| 8 | slow | low | 3.05 | 2.41 | 2.41 |
+| 8 | tt | high | 2.77 | 2.77 | 2.77 |
+| 8 | tt | low | 2.95 | 2.50 | 2.50 |
+| 15 | fast | high | 2.33 | 3.01 | 2.33 |
+| 15 | fast | low | 2.69 | 2.26 | 2.26 |
+| 15 | slow | high | 3.05 | 2.76 | 2.76 |
+| 15 | slow | low | 3.19 | 2.63 | 2.63 |
+| 15 | tt | high | 2.70 | 3.01 | 2.70 |
+| 15 | tt | low | 3.02 | 2.66 | 2.66 |
+
+The model's own edges at each corner, printed by the model bench beside these, differ from them by at most 0.29% (tt), 0.40% (slow) and 0.42% (fast). The README gives the typical comparison row by row.
 
 ![Divider lock range](lockedges.png)
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, outside CI (bench/crossings.toml adds them to the sign-off configuration for `signoff sim` only): startup (VCO and bias), coverage (VCO, varactor, tune_hold), lockrange (buffer, ILFD, first CML stage, nominal only), powerdown (every block and the logic) and wake at band 15 (the whole macro, the CML chain at its fastest). The locked corners stay as they are. The table is `make crossings` on commit 24ed65c, 2026-12-21, 90 CPU minutes, before the counter and search were added. The analog blocks have not changed since, so every column but power-down stands, and the logic's share of power-down is given below.
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, outside CI (bench/crossings.toml adds them to the sign-off configuration for `signoff sim` only): startup (VCO and bias), coverage (VCO, varactor, tune_hold), lockrange (buffer, ILFD, first CML stage, nominal only), powerdown (every block and the logic on kit-cell transistors), wake at band 15 (the whole macro, the CML chain at its fastest) and, at 85 C and 1.62 V, the model bench. The model bench there takes the recorded lock time and lock edges of the locked corner of the same process. The locked corners stay as they are. The table is `make crossings` on commit 17cefa0, 2026-12-21 (20.3 CPU minutes, 4.5 minutes on 8 cores, quiet machine).
 
-| Crossing | start_ns | f_min / f_max (GHz) | Overlap 7/8 | Held level in span (7 / 8) | Lockrange (ppm) | Power-down (uA) | Wake band 15: lock_ns / ppm |
-|---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.62 V | 11.9 | 4.500 / 5.259 | 70.2% | 62.7% / 62.7% | 35.5 | 0.53 | 22.0 / 45.4 |
-| ss, 85 C, 1.62 V | 11.7 | 4.509 / 5.280 | 73.4% | 57.5% / 57.6% | 39.8 | 0.37 | 22.8 / 36.8 |
-| ss, -40 C, 1.62 V, R and C low | 9.5 | 4.697 / 5.429 | 77.4% | 49.3% / 49.3% | 35.5 | 0.35 | 19.0 / 3.5 |
-| ff, 85 C, 1.98 V, R and C high | 11.2 | 4.298 / 5.102 | 69.5% | 47.8% / 47.9% | 32.9 | 0.82 | 17.4 / 76.2 |
-| sf, 27 C, 1.8 V | 9.0 | 4.492 / 5.276 | 73.3% | 45.7% / 45.7% | 31.5 | 0.40 | 17.8 / 20.6 |
-| fs, 27 C, 1.8 V | 9.5 | 4.495 / 5.266 | 74.7% | 52.0% / 52.0% | 39.7 | 0.42 | 16.7 / 40.9 |
+| Crossing | start_ns | f_min / f_max (GHz) | Overlap 7/8 | Held level in span (7 / 8) | Lockrange (ppm) | Power-down (uA) | Wake band 15: lock_ns / ppm | Model: search margin |
+|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V | 12.2 | 4.500 / 5.259 | 70.2% | 51.4% / 51.5% | 35.5 | 0.157 | 21.6 / 39.1 | 32.3% |
+| ss, 85 C, 1.62 V | 11.9 | 4.509 / 5.280 | 73.4% | 48.2% / 48.3% | 38.4 | 0.009 | 22.4 / 39.9 | 34.6% |
+| ss, -40 C, 1.62 V, R and C low | 9.5 | 4.697 / 5.429 | 77.4% | 49.1% / 49.2% | 36.9 | 0.005 | 19.0 / 4.8 | |
+| ff, 85 C, 1.98 V, R and C high | 11.7 | 4.298 / 5.102 | 69.6% | 53.4% / 53.5% | 38.1 | 0.302 | 17.4 / 87.8 | |
+| sf, 27 C, 1.8 V | 9.1 | 4.492 / 5.276 | 73.3% | 47.8% / 47.9% | 32.8 | 0.008 | 17.8 / 18.5 | |
+| fs, 27 C, 1.8 V | 9.5 | 4.495 / 5.266 | 74.7% | 53.8% / 53.8% | 41.0 | 0.011 | 17.1 / 36.0 | |
 
-Every block works at every crossing: start-up at most 11.9 ns (25 ns), coverage from at most 4.697 GHz to at least 5.102 GHz, overlap at least 69.5% (30%), lockrange at most 39.8 ppm (100 ppm), power-down at most 0.82 uA (5 uA), and the macro wakes and locks within 22.8 ns with at most 76.2 ppm of divide error (100 ppm). The 76.2 ppm at ff, 85 C, 1.98 V with R and C high is clk_count's error over the settled part of the record, while the LO's phase still drifts slowly against the VCO (about 24 ppm over the last 8 ns). One planned target is missed: at 85 C and 1.62 V the level that tune_hold holds sits at 57.5% (ss) and 62.7% (ff) of the fine-tune span, outside the 45 to 55% that the search margin was planned on. The varactor's step follows VDD almost one for one there, which a mix of VDD and diodes cannot copy without a reference. The model bench runs at the locked corners only. By hand, from that crossing's band step (70.2% overlap) and the 12.7-point offset, the least search margin there comes to about 18% against 15%. It stands in `signoff/pending` as a missed planned target.
+Every block works at every crossing: start-up at most 12.2 ns (25 ns), coverage from at most 4.697 GHz to at least 5.102 GHz, overlap at least 69.6% (30%), lockrange at most 41.0 ppm (100 ppm), power-down at most 0.302 uA (5 uA), and the macro wakes and locks within 22.4 ns with at most 87.8 ppm of divide error (100 ppm). The 87.8 ppm at ff, 85 C, 1.98 V with R and C high is the least margin of the table. It is clk_count's error over the settled part of the record, while the LO's phase still drifts slowly against the VCO; the run of commit 24ed65c read 76.2 ppm there, with the drift at about 24 ppm over the last 8 ns. The held level sits at 47.8 to 53.8% of the fine-tune span at every crossing, and at 85 C and 1.62 V, where the earlier replica held it at 62.7% (ff) and 57.5% (ss), the model's search keeps 32.3% (ff) and 34.6% (ss) of the span from the band edges. With the earlier replica the same model bench gave 20.7% (ff) and 28.3% (ss) there (`signoff sim bench/crossings.toml model` on commit fdafb5b, whose tree differed only in scripts outside the model bench), where 18% had been estimated.
 
 ### Power-down by block
 
 The powerdown bench gives 0.315 uA for the whole macro at the fast corner (1.98 V, 85 C), with enable low, clk_ref running and the logic on kit-cell transistors (clean-clone CI run of commit 7171aa4). The logic alone, with its input and output buffer cells, draws 0.050 uA in a scratch deck at the same corner with enable low and clk_ref running (2026-12-21, on the netlist of commit 7171aa4).
 
-The analog split below was measured earlier at the same corner, with one supply source per block, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized. It was not measured again by block.
+The analog split below was measured earlier at the same corner, with one supply source per block, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized and then replaced by the present one, whose current comes from the bias block and stops with it. It was not measured again by block.
 
 | Block | Power-down current (uA) |
 |---|---|

@@ -111,3 +111,18 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - The first chained run (commit 1b32e8a) broke its chain. Its path preset count_below to 947, the count of code 8 in the earlier continuous run, but window 0 from reset counted 948: the VCO ran at 4.85198 GHz, 947.65 edges a window, and a window counts the lower or the higher whole number with the phase at which it opens. The path now takes each preset from what the window before it left in that run (948, 981 and 964), and all four windows were run again.
 - `make calibrate` stopped before its record: it compiled the model's path into a folder given relative to the project, while iverilog ran inside that folder. The chain script now makes every folder absolute, and a script test runs the model's path from a relative folder.
 - The script tests of the calibration record read run logs named window_N.log from tests/cases, which the project's `*.log` ignore rule kept out of git, so 27 tests passed only in the tree that wrote them. The cases are now .txt files.
+
+## Model divider, power-up and fine-tune reference
+
+- A chip-level testbench that held enable low from time zero, with every input set by its declaration and no reset edge, read an unknown band on its first wake. The logic resets on an edge of enable AND rst_n, and a level set by a declaration makes none. The model now hands the logic enable and rst_n as unknown for the first femtosecond, so the level present at time zero arrives as an edge.
+- The first version of that repair delayed enable and rst_n into the logic by 1 fs for the whole run. The logic bench then failed 196 checks, because every register moved 1 fs after enable fell, which its power-down check rightly counts as a register moving in power-down. Only time zero is treated now.
+- The recorded lock edges came from runs at a 5 ps step, where the trapezoidal rule slows the VCO tank more than the ILFD's, and the model's tanks are fitted at 2 ps. Against the model, the edges' centre sat about 0.075% high. make lockedges now runs at 2 ps. Its least margin moved from 1.83% to 1.92% (fast, code 0, low end, make lockedges on commit c1a3116).
+- One Iinj/Iosc a corner leaves up to about 0.4% between the model's lock edges and the recorded ones. The recorded lock range grows from code 0 to code 15 (4.97% to 5.82% in all at slow), which one ratio cannot follow, and the locked divider's centre sits up to about 0.2% above its free-running frequency with the injection opened. The worst difference is printed by the model bench at every corner.
+- The fine-tune level that tune_hold held sat at 62.7% (ff) and 57.5% (ss) of the span at 85 C and 1.62 V. The varactor's step moves by 0.79 to 0.87 V per volt of VDD with an offset near -1.1 V and falls 1.3 mV/K, and a resistor mix of VDD and a bias-fed diode can only give weights that add up to 1 or less, with no negative offset: its best fit still missed by 130 mV, and 66 mV with an iref·R offset, because the resistors move by 14% over the corners. The replica is now VDD less the Vsg gap of a long pfet in strong inversion and a follower of the varactor's fingers in weak inversion, scaled by 0.913, at 47.8 to 53.8% over the three corners and six crossings.
+- The first sizing of that replica was centred on DC operating points and read 54.3% at ff, 85 C, 1.98 V with R and C high on the coverage bench, which reads the held level while vctl still recovers from the varactors' charge at VCO start, about 10 mV high. R1 went from L = 7.5 to 8.5.
+- The redrawn tune_hold did not netlist (xschem: undriven node rep), because the net name sat only on the follower's body stub. The output net carries its own label now.
+- Redrawing bias and vco_varactor moved the lines that two fault patches match (vco_bias_decimal and varactor_length), and neither applied any more. Both patches were made again against the drawings, with the same header and the same slip.
+- The first supply pushing runs stepped at 1 us and stopped at 488.375 ns, on a clk_ref edge, with a time step too small in an ILFD bank switch, at tt and slow. The cause was not found. The steps now come at 300 and 360 ns and the run ends at 420 ns.
+- The pushing script first read the steps in the wrong order: vtune carries about 100 mV peak to peak of tank ripple through the varactors, and the supply step kicks it by about 65 mV, because vctl is held only through 1 kOhm and the transmission gate. The script now finds each step on a smoothed signal and averages each level over whole VCO cycles.
+- The off bank plates are charged through source followers that end in subthreshold, so they creep upwards for microseconds after a wake (bit 3's plate rose from 0.91 to 1.07 V between 40 and 215 ns at tt, about 6 kHz of VCO a mV). The plan's 12 ns for the bank plates covers their jump, not this tail. The pushing bench steps late enough to keep the creep near 1% of each step's shift; over a search it was estimated at a few tenths of a count at most, and not measured.
+- The model's varactor is a quadratic through three levels, while the transistor tuning curve is S-shaped (at code 8 and fast, 58 MHz/V at both ends and 168 MHz/V in the middle). Between its fitted levels the model is off by up to about 0.3%, and its tuning gain at mid-span reads about two thirds of the transistors'. This is not repaired; the datasheet states it.
