@@ -194,11 +194,11 @@ def decision(window, rows, result):
     return trial, kept, (THRESHOLD - result["count"]) if kept else (result["count"] - THRESHOLD)
 
 
-def model_path(folder):
+def model_path(folder, params_folder=calibrate_chain.ROOT / "model"):
     """The model's continuous search at the target at tt, step by step."""
     try:
         compiled = calibrate_chain.compile_bench(calibrate_chain.ROOT / "bench" / "calibrate_chain.sv", folder)
-        output, _ = calibrate_chain.simulate(compiled, "tt", 1.8, TARGET_MHZ, TARGET_MHZ, folder)
+        output, _ = calibrate_chain.simulate(compiled, "tt", 1.8, TARGET_MHZ, TARGET_MHZ, folder, params_folder)
         return calibrate_chain.read_log(output, TARGET_MHZ, TARGET_MHZ)[2]
     except calibrate_chain.BenchError as error:
         raise CalibrationError(f"model path: {error}")
@@ -254,6 +254,8 @@ def main(argv=None):
     parser.add_argument("--windows", default="0,1,2,3", help="windows to run in --out")
     parser.add_argument("--no-run", action="store_true", help="only read the runs already made")
     parser.add_argument("--others", type=Path, help="folder of the windows not in --windows, if not --out")
+    parser.add_argument("--params", type=Path, default=calibrate_chain.ROOT / "model",
+                        help="folder of the model's parameter sets, for the model's own path")
     args = parser.parse_args(argv)
     try:
         rows = read_path(args.path)
@@ -272,7 +274,7 @@ def main(argv=None):
         breaks = check_chain(rows, results)
         model_folder = args.out / "model"
         model_folder.mkdir(exist_ok=True)
-        text = record(rows, results, breaks, model_path(model_folder))
+        text = record(rows, results, breaks, model_path(model_folder, args.params))
     except CalibrationError as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

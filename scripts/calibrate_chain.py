@@ -130,9 +130,9 @@ def compile_bench(wrapper, folder):
     return compiled
 
 
-def simulate(compiled, corner, vdd, first_mhz, last_mhz, folder):
+def simulate(compiled, corner, vdd, first_mhz, last_mhz, folder, params_folder=ROOT / "model"):
     folder = Path(folder).resolve()
-    params = ROOT / "model" / f"params_{corner}.txt"
+    params = Path(params_folder).resolve() / f"params_{corner}.txt"
     if not params.is_file():
         raise BenchError(f"missing {params}")
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -152,6 +152,8 @@ def main(argv=None):
     parser.add_argument("--wrapper", type=Path, default=ROOT / "bench" / "calibrate_chain.sv",
                         help="the calibration wrapper of ocalock_ctrl")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "calibrate_chain")
+    parser.add_argument("--params", type=Path, default=ROOT / "model",
+                        help="folder of the model's parameter sets, params_CORNER.txt")
     arguments = parser.parse_args(argv)
 
     supplies = dict(CORNERS)
@@ -169,7 +171,7 @@ def main(argv=None):
         compiled = compile_bench(arguments.wrapper, folder)
         for corner in corners:
             output, cpu_s = simulate(compiled, corner, supplies[corner], arguments.first_mhz, arguments.last_mhz,
-                                     folder)
+                                     folder, arguments.params)
             try:
                 figures, breaks, _ = read_log(output, arguments.first_mhz, arguments.last_mhz)
             except BenchError as error:

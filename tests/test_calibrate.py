@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import calibrate  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "calibrate"
+CHAIN_PARAMS = ROOT / "tests" / "cases" / "calibrate_chain"   # the parameter set the model path was recorded on
 
 
 def log(window):
@@ -222,7 +223,8 @@ def test_runs_already_in_the_folder_are_read(tmp_path, capsys):
         folder = tmp_path / f"window_{window}" / "spec" / "calibrate" / f"tt_window_{window}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_bytes(log(window).encode())
-    assert calibrate.main([str(CASES / "path.txt"), "--out", str(tmp_path), "--no-run"]) == 0
+    assert calibrate.main([str(CASES / "path.txt"), "--out", str(tmp_path), "--no-run", "--params",
+                           str(CHAIN_PARAMS)]) == 0
     text = capsys.readouterr().out
     assert (tmp_path / "record.md").read_text() == text
     assert "| 1 | 12 | 982 | rejected | 28.875 | 5.02784 | 12, 983 |" in text
@@ -250,4 +252,4 @@ def test_model_path_runs_in_a_folder_given_relative(tmp_path, monkeypatch):
     # make calibrate names its folder relative to the project
     monkeypatch.chdir(tmp_path)
     Path("model").mkdir()
-    assert calibrate.model_path(Path("model")) == MODEL
+    assert calibrate.model_path(Path("model"), CHAIN_PARAMS) == MODEL

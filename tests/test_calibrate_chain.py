@@ -20,7 +20,7 @@ def known_log():
 
 def run_script(folder, *options):
     return subprocess.run([sys.executable, str(SCRIPT), "--corners", "tt", "--first-mhz", "2438",
-                           "--last-mhz", "2440", "--out", str(folder), *options],
+                           "--last-mhz", "2440", "--out", str(folder), "--params", str(CASES), *options],
                           capture_output=True, text=True, timeout=120)
 
 
@@ -135,7 +135,8 @@ def test_band_mismatch_at_the_count_resolution_passes(tmp_path):
     # At 2417 and 2418 MHz the nearer-code sums lie within 2 counts of twice the
     # threshold, and a chained window counts one edge more or less.
     result = subprocess.run([sys.executable, str(SCRIPT), "--corners", "tt", "--first-mhz", "2416",
-                             "--last-mhz", "2418", "--out", str(tmp_path)], capture_output=True, text=True,
+                             "--last-mhz", "2418", "--out", str(tmp_path), "--params", str(CASES)],
+                            capture_output=True, text=True,
                             timeout=120)
     assert result.returncode == 0, result.stderr
     assert "chain_band_mismatches = 2, chain_clear_mismatches = 0," in result.stdout
@@ -149,8 +150,8 @@ def test_wrapper_with_count_below_unset_gives_clear_band_mismatches(tmp_path):
     shutil.copy(ROOT / "bench" / "calibrate_chain.sv", copy / "bench")
     subprocess.run(["patch", "-p1", "--forward", "--quiet", "-d", str(copy), "-i", str(FAULT)], check=True)
     result = subprocess.run([sys.executable, str(SCRIPT), "--corners", "tt", "--first-mhz", "2433",
-                             "--last-mhz", "2435", "--out", str(tmp_path / "run"), "--wrapper",
-                             str(copy / "bench" / "calibrate_chain.sv")], capture_output=True, text=True,
+                             "--last-mhz", "2435", "--out", str(tmp_path / "run"), "--params", str(CASES),
+                             "--wrapper", str(copy / "bench" / "calibrate_chain.sv")], capture_output=True, text=True,
                             timeout=120)
     assert result.returncode == 1
     assert "chain_band_mismatches = 3, chain_clear_mismatches = 3," in result.stdout
@@ -183,14 +184,15 @@ def test_chain_holds_at_every_target_and_corner(tmp_path):
 # The plan asks for the chained band and counts to equal the continuous
 # search's. They cannot at a target whose decision lies within one count of its
 # threshold, because a fresh wake opens the window at another clk_count phase:
-# 7 targets at tt, 6 at slow and 3 at fast differ in band, none clear of that.
+# on the parameter set in tests/cases, 7 targets at tt, 6 at slow and 3 at fast
+# differed in band, none clear of that.
 @pytest.mark.xfail(strict=True, reason="listed miss: chained and continuous bands differ at the count's resolution")
 def test_chained_band_equals_the_continuous_band(tmp_path):
     run_script(tmp_path / "run")
     figures, _, _ = calibrate_chain.read_log((tmp_path / "run" / "tt.log").read_text(), 2438, 2440)
     assert figures["chain_band_mismatches"] == 0
     result = subprocess.run([sys.executable, str(SCRIPT), "--corners", "tt", "--first-mhz", "2416",
-                             "--last-mhz", "2418", "--out", str(tmp_path / "edge")], capture_output=True, text=True,
-                            timeout=120)
+                             "--last-mhz", "2418", "--out", str(tmp_path / "edge"), "--params", str(CASES)],
+                            capture_output=True, text=True, timeout=120)
     figures, _, _ = calibrate_chain.read_log((tmp_path / "edge" / "tt.log").read_text(), 2416, 2418)
     assert figures["chain_band_mismatches"] == 0
