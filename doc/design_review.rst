@@ -269,8 +269,12 @@ concern a warm-wake mode that is not built yet.
      - The README said that CI exceeded its 150 CPU minutes, from times
        taken beside two calibration runs.
      - low
-     - CI_FIGURES
-     - CI_RUNS
+     - Re-measured quietly: the clean-clone CI run of commit dff9977 took
+       30.1 CPU minutes (6 min 32 s on 8 cores), and each bench was timed
+       alone after it in the same clone; the benches add up to about 30 CPU
+       minutes. Each figure in the README names its run.
+     - a quiet clean-clone CI run, timed with /usr/bin/time; the per-bench
+       table in the README.
    * - R28
      - At 85 C and 1.62 V the held level sat at 57.5% (ss) and 62.7% (ff)
        of the span, and the search margin there was only estimated.

@@ -26,32 +26,34 @@ The pins, operating conditions, sequences and every figure with its corner and s
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7171aa4 on 2026-12-21 (`signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c), except supply_current, whose bench was mended after that run (its figure comes from `signoff sim` of the mended supply bench at tt on 2026-12-21, in a copy of commit 7171aa4 under a path with capitals). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means transistors with the VCO core as Magic extracts it from the drawn layout (capacitance only, fingers merged), every other block a schematic with its wire estimates. The datasheet gives every row at each corner. The quiet clean-clone CI run of commit b022190 (see CPU time) gave the same figure for every row in its report, the one each row is judged on.
+The figures below come from the quiet clean-clone CI run of commit dff9977 on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run` on signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c). The typical figure is the tt corner, and the worst figure is the worst over the tt, slow and fast corners (and mismatch samples where the row has them). "Extracted" means transistors with the VCO core as Magic extracts it from the drawn layout (capacitance only, fingers merged), every other block a schematic with its wire estimates. The datasheet gives every row at each corner.
 
 | Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
-| lo_locked_typical (wake, band 8) | at most 100 ppm | 22.2 ppm | | extracted | met |
-| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 32.1 ppm | 49.7 ppm (slow, band 15) | extracted | met |
-| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 24.8 ns | 33.9 ns (slow, band 0) | extracted | met |
-| vco_startup | at most 25 ns | 9.05 ns | 11.47 ns (slow) | extracted | met |
+| lo_locked_typical (wake, band 8) | at most 100 ppm | 19.8 ppm | | extracted | met |
+| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 27.4 ppm | 47.8 ppm (slow, band 15) | extracted | met |
+| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 24.5 ns | 31.9 ns (slow, band 0) | extracted | met |
+| vco_startup | at most 25 ns | 9.32 ns | 11.33 ns (slow) | extracted | met |
 | coverage_low | at most 4.78 GHz | 4.493 GHz | 4.675 GHz (fast) | extracted | met, 2.2% margin |
 | coverage_high | at least 4.99 GHz | 5.271 GHz | 5.101 GHz (slow) | extracted | met, 2.2% margin |
 | coverage_overlap (codes 7 and 8) | at least 30% | 74.1% | 67.1% (slow) | extracted | met |
 | model_coverage_low | at most 4.78 GHz | 4.493 GHz | 4.676 GHz (fast) | model | met |
 | model_coverage_high | at least 4.99 GHz | 5.271 GHz | 5.101 GHz (slow) | model | met |
-| model_overlap (every adjacent pair) | at least 30% | 73.2% | 66.1% (slow) | model | met |
-| model_agreement (48 points) | at most 0.5% | 0.025% | 0.029% (slow) | model | met |
-| divider_lock | at most 100 ppm | 35.6 ppm | 35.6 ppm (tt) | extracted | met |
-| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 38.3 ppm | 38.3 ppm (tt) | extracted | met |
+| model_overlap (every adjacent pair) | at least 30% | 73.3% | 66.1% (slow) | model | met |
+| model_agreement (48 points) | at most 0.5% | 0.024% | 0.029% (slow) | model | met |
+| divider_lock | at most 100 ppm | 36.9 ppm | 36.9 ppm (tt) | extracted | met |
+| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 42.4 ppm | 42.4 ppm (tt) | extracted | met |
 | search_time (every target 2400 to 2483 MHz) | at most 16 us | 13.32 us | 13.32 us | model | met |
-| search_margin (every target) | at least 15% | 36.2% | 31.3% (slow, 2444 MHz) | model | met |
-| supply_current (tt only) | at most 24 mA | 12.58 mA | | extracted | met |
-| powerdown_current (fast only) | at most 5 uA | | 0.315 uA | extracted | met |
+| search_margin (every target) | at least 15% | 36.0% | 32.7% (slow, 2471 MHz) | model | met |
+| supply_current (tt only) | at most 24 mA | 12.61 mA | | extracted | met |
+| powerdown_current (fast only) | at most 5 uA | | 0.302 uA | extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic (Icarus) | met |
 | flow_setup, flow_hold | at least 0 ns | 0.063 ns, 0.220 ns | | routed | met |
 | flow_drc, flow_antenna | 0 | 0, 0 | | routed | met |
 | phase_noise (stretch, tt only) | at most -110 dBc/Hz | -119.6 dBc/Hz | | extracted | met, Leeson estimate from .noise figures |
 | core_startup (vco_core alone) | at most 25 ns | 7.24 ns | 8.65 ns (fast) | extracted | met |
+
+Against the clean-clone CI run of commit 7171aa4, which these figures replace, the coverage figures stand and the transistor benches that share the new bias branch and fine-tune replica moved by a few ns or ppm (enable_to_lock at slow, band 0 from 33.9 to 31.9 ns, lo_locked at tt from 32.1 to 27.4 ppm, divider_lock_mismatch from 38.3 to 42.4 ppm), because a circuit with other nodes takes another path through the same seeded tank noise. The search margin at slow rose from 31.3% to 32.7% with the held level's new place, the supply current rose from 12.58 to 12.61 mA, and the power-down current fell from 0.315 to 0.302 uA. The logic bench now includes the power-up case.
 
 The wake bench records the whole macro, with the logic in Icarus, from enable to 78 ns later at a 2 ps step. lock_ns is the time from enable after which the LO phase, taken against half the VCO phase at every LO edge, stays within 0.02 LO cycles of its final value until the record ends. divide_error_ppm is the worse of the LO's error against f_VCO/2 and clk_count's error against f_VCO/16, both over the settled part of the record. A 4 ps step was tried to save CPU time: at the fast corner and band 15 it moved the divide error from 13.6 to 29.9 ppm and the lock time from 16.9 to 20.4 ns, and at slow and band 15 it read 114.7 ppm, so the bench stays at 2 ps. The bank switch gates' rail (see the peak voltages) lowers the on switches' gate drive at slow, which moved the slow lock time at band 0 from 27.5 to 33.9 ns.
 
@@ -61,13 +63,13 @@ The wake plot is drawn by scripts/plot_wake.py (`make plots`) from the record of
 
 ### Fine tune and coverage
 
-The coverage bench runs the extracted VCO core with its varactor, buffer and ILFD load, at codes 0, 7, 8 and 15. tune_hold holds vctl, while the search counts, at a level made by a replica of the varactor's C-V step. A long pfet diode in strong inversion (W = 16 um, L = 2 um) and a source follower made of the varactor's own fingers in weak inversion (W = 600 um, L = 0.18 um, well on its source) share one gate, fed with 31 uA from the bias block. The follower's source sits at VDD less the difference of the two gate voltages, and a divider holds 0.913 of it. The pfet threshold cancels in that difference, and what remains grows with temperature as the step's distance from VDD does, so the held level follows the step at about 0.8 V per volt of VDD and falls 1.3 mV/K, as the step does. The replica draws about 57 uA at tt while enable is high and nothing while it is low. The held level's place in the fine-tune span is printed at codes 7 and 8. The table is the clean-clone CI run of commit 7171aa4.
+The coverage bench runs the extracted VCO core with its varactor, buffer and ILFD load, at codes 0, 7, 8 and 15. tune_hold holds vctl, while the search counts, at a level made by a replica of the varactor's C-V step. A long pfet diode in strong inversion (W = 16 um, L = 2 um) and a source follower made of the varactor's own fingers in weak inversion (W = 600 um, L = 0.18 um, well on its source) share one gate, fed with 31 uA from the bias block. The follower's source sits at VDD less the difference of the two gate voltages, and a divider holds 0.913 of it. The pfet threshold cancels in that difference, and what remains grows with temperature as the step's distance from VDD does, so the held level follows the step at about 0.8 V per volt of VDD and falls 1.3 mV/K, as the step does. The replica draws about 57 uA at tt while enable is high and nothing while it is low. The held level's place in the fine-tune span is printed at codes 7 and 8. The table is the clean-clone CI run of commit dff9977; the datasheet's crossed corners give the same place at six more corners (47.8 to 53.8%).
 
 | Corner | f_min (GHz) | f_max (GHz) | Overlap 7/8 | Span / band step | Held level | Place in span (7 / 8) |
 |---|---|---|---|---|---|---|
-| tt | 4.493 | 5.271 | 74.1% | 3.52 | 0.945 V | 48.9% / 48.9% |
-| slow | 4.312 | 5.101 | 67.1% | 2.80 | 0.928 V | 49.3% / 49.3% |
-| fast | 4.675 | 5.426 | 78.9% | 4.27 | 0.958 V | 48.4% / 48.4% |
+| tt | 4.493 | 5.271 | 74.1% | 3.52 | 0.964 V | 50.8% / 50.9% |
+| slow | 4.312 | 5.101 | 67.1% | 2.80 | 0.936 V | 50.3% / 50.4% |
+| fast | 4.675 | 5.426 | 78.9% | 4.27 | 1.003 V | 52.7% / 52.7% |
 
 The span is the smaller of the spans at codes 7 and 8, in steps of the larger of the two band steps. The plan wants at least 3 steps at tt and 2.1 at slow, and f_max(slow) >= 5.04 GHz and f_min(fast) <= 4.73 GHz, which leaves 1% at each band edge after layout.
 
@@ -113,9 +115,9 @@ A chip-level testbench may start the model with enable low, or rst_n low, from t
 
 ### Logic
 
-rtl/ocalock_ctrl.sv holds the reset synchroniser, the band mux, the 11-bit counter with its early carry and the search. It has 64 registers and about 480 gates. bench/logic_tb.sv checks it around the model at the typical parameters: every target from 2400 to 2483 MHz (band, search time, the four windows of exactly 3125 ns and each count within one of f_VCO/16 x 3.125 us), two wakes with different targets, enable dropped inside a count window, the override changed while running, clk_ref stopped, and targets below and above the band. bench/logic_reset_tb.sv starts with every input unknown and fails on any X or Z at an output after each reset. bench/logic_powerup_tb.sv starts three models from time zero with every input set by its declaration and no reset edge (enable low; enable and rst_n low; rst_n low with enable high), and checks that each holds its registers in reset and that its first search chooses the band of its second; its failures count in the logic bench's figure, and the planted fault model_powerup_edge, which hands the logic its pins straight, fails it. The logic bench gives 0 failed checks and 0 unknowns (clean-clone CI run of commit 7171aa4).
+rtl/ocalock_ctrl.sv holds the reset synchroniser, the band mux, the 11-bit counter with its early carry and the search. It has 64 registers and about 480 gates. bench/logic_tb.sv checks it around the model at the typical parameters: every target from 2400 to 2483 MHz (band, search time, the four windows of exactly 3125 ns and each count within one of f_VCO/16 x 3.125 us), two wakes with different targets, enable dropped inside a count window, the override changed while running, clk_ref stopped, and targets below and above the band. bench/logic_reset_tb.sv starts with every input unknown and fails on any X or Z at an output after each reset. bench/logic_powerup_tb.sv starts three models from time zero with every input set by its declaration and no reset edge (enable low; enable and rst_n low; rst_n low with enable high), and checks that each holds its registers in reset and that its first search chooses the band of its second; its failures count in the logic bench's figure, and the planted fault model_powerup_edge, which hands the logic its pins straight, fails it. The logic bench gives 0 failed checks and 0 unknowns (clean-clone CI run of commit dff9977).
 
-The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_sc_hd at the ss_n40C_1v60 and ff_100C_1v95 Liberty corners with a 5% derate, clk_count at 2.9 ns and clk_ref at 31.25 ns. In the clean-clone CI run of commit 7171aa4 the routed logic had 0.063 ns of setup slack (the clk_count counter at the slow corner), 0.220 ns of hold slack, no routing DRC violation and no antenna violation, with about 900 cells besides fill and tap cells. The kit's half-adder cells left the counter 0.48 ns short at slow, so the flow leaves the incrementers to ABC.
+The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_sc_hd at the ss_n40C_1v60 and ff_100C_1v95 Liberty corners with a 5% derate, clk_count at 2.9 ns and clk_ref at 31.25 ns. In the clean-clone CI run of commit dff9977, as in that of 7171aa4, the routed logic had 0.063 ns of setup slack (the clk_count counter at the slow corner), 0.220 ns of hold slack, no routing DRC violation and no antenna violation, with about 900 cells besides fill and tap cells. The kit's half-adder cells left the counter 0.48 ns short at slow, so the flow leaves the incrementers to ABC.
 
 ### Transistor calibration
 
@@ -137,7 +139,7 @@ Record of `make calibrate` on commit ed87796, 2026-12-21 (four runs side by side
 - The chain held: each window's registers at its end equal those that the next window preset, and the last window's decision is the one that its registers give.
 - `make calibrate` on commit 71b8c8c, whose calibration bench takes the logic's pin buffers from the product's d_cosim view, gave the same record to the last digit.
 
-The model's column is its continuous search at 2440 MHz with model/params_tt.txt (scripts/calibrate_chain.py, run by `make calibrate`). The transistor counts sit 0 to 2 below the model's, 0.08 to 0.12% in frequency, of which the step accounts for about 0.055%.
+The model's column is its continuous search at 2440 MHz with model/params_tt.txt as it stood then (the fit of commit 7171aa4; scripts/calibrate_chain.py, run by `make calibrate`). The parameter sets have been made again since, for the divider's tank and the present fine-tune reference. The transistor counts sit 0 to 2 below the model's, 0.08 to 0.12% in frequency, of which the step accounts for about 0.055%.
 
 The first chained run, on commit 1b32e8a the same day, broke its chain: its path preset count_below to 947, the count of code 8 in an earlier continuous run, and window 0 from reset counted 948 (947.65 edges' worth at 4.85198 GHz). In that run windows 2 and 3 also ran twice, with count_above presets one count apart (982 and 981, 964 and 965), and each pair counted the same (964 and 956), as it must where the registers do not reach the analog macro. Its path and decisions were those above, with count_below 947. The path now takes each preset from what the window before it left in that run, and all four windows were run again for the record above.
 
@@ -152,7 +154,7 @@ The step comes from `make calibrate-step` on commit bc6e462: a 60 ns wake at ban
 | Gear order 3, 3 ps | 4.83763 | -0.230% | -2.19 | 19.59 | 202 s |
 | Gear order 3, 4 ps | 4.82566 | -0.477% | -4.54 | 22.57 | 156 s |
 
-`make calibrate-chain` proves the chained wrapper around the model first. For every target from 2400 to 2483 MHz at each corner it runs the model's continuous search and, beside it, the four chained windows, each a fresh wake whose presets are what the chained window before it left, and compares the two. On commit ed87796 (2026-12-21, 21 CPU seconds for the three corners) every preset took and every window's registers matched the next window's presets; where both searches tried the same code, their counts differed by at most one. The chained band differed from the continuous one at 7 (tt), 6 (slow) and 3 (fast) of the 84 targets, each where a continuous decision lies within a count's resolution of its threshold: the model's clk_count keeps its phase across a power-down, so a fresh window may count one edge more or fewer. None differed beyond that resolution. The script tests keep the strict case, the chained band equal to the continuous band at every target, as a listed miss that does not fail CI.
+`make calibrate-chain` proves the chained wrapper around the model first. For every target from 2400 to 2483 MHz at each corner it runs the model's continuous search and, beside it, the four chained windows, each a fresh wake whose presets are what the chained window before it left, and compares the two. On commit ed87796 (2026-12-21, 21 CPU seconds for the three corners) every preset took and every window's registers matched the next window's presets; where both searches tried the same code, their counts differed by at most one. The chained band differed from the continuous one at 7 (tt), 6 (slow) and 3 (fast) of the 84 targets, each where a continuous decision lies within a count's resolution of its threshold: the model's clk_count keeps its phase across a power-down, so a fresh window may count one edge more or fewer. None differed beyond that resolution. With the parameter sets of commit 17cefa0 (the divider's tank and the present fine-tune reference), `make calibrate-chain` on commit dff9977 gives 4 (tt), 2 (slow) and 3 (fast) such targets, again none beyond a count's resolution. The script tests run the chain on a parameter set of their own in tests/cases (the typical VCO fit of commit 7171aa4, on which their targets were chosen), and keep the strict case, the chained band equal to the continuous band at its targets, as a listed miss that does not fail CI.
 
 A window of 3.48 us took 25 CPU minutes here, about 0.43 CPU seconds a ns. One continuous run of the whole search had been estimated at 11 to 13 CPU hours from earlier, slower runs (doc/failures.md); at the present rate it would take about 100 CPU minutes, but no continuous run was made on the present deck.
 
@@ -184,25 +186,23 @@ Each is a patch in tests/faults/ applied to a copy of the project, whose first l
 
 ## CPU time
 
-Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on an earlier 8-core machine. The older rows were taken two benches at a time with nothing else running. The rows of the new benches were taken on 2026-12-21 while the two transistor calibration runs and one or two other simulations shared the machine, so they may read up to a fifth high. The flow runs on two threads, as on a 2-core CI machine.
+Single-thread CPU time (user and system) of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1`, one bench at a time with nothing else running, in the clean clone of commit dff9977 after its CI run, on 2026-12-21 on this 8-core AMD EPYC machine. The flow was timed in a second fresh clone of the same commit, so that it ran from nothing as in CI, with NUM_CORES left at the machine's 8, as CI leaves it.
 
-| Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
+| Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run timed |
 |---|---|---|---|---|
-| wake | 7 min 0 s | 9 | 63.0 | tt, band 8, commit 7db228b, quiet |
-| lockrange | 2 min 4 s | 18 | 37.2 | tt, nominal, commit 7db228b, quiet |
-| model | 7 min 4 s | 3 | 21.2 | tt, commit 7171aa4, beside 3 other simulations |
-| flow | 15 min 20 s | 1 | 15.3 | `make flow` with NUM_CORES = 2, commit 7171aa4, beside 3 other simulations |
-| supply | 8 min 42 s | 1 | 8.7 | tt, both parts, mended bench, beside 3 to 4 other simulations |
-| coverage | 2 min 53 s | 3 | 8.6 | tt, commit 7db228b, quiet |
-| startup | 39 s | 3, and 6 more for the two circuit faults | 5.9 | tt, commit 7db228b, quiet |
-| powerdown | 2 min 57 s | 1 | 2.9 | fast, commit 7171aa4, beside 3 other simulations |
-| core_startup | 24 s | 3 | 1.2 | tt, commit 7db228b, quiet |
-| logic | 29 s | 1, and 1 more for the logic fault | 1.0 | commit 7171aa4, beside 3 other simulations |
-| noise | 38 s | 1 | 0.6 | tt, commit 7db228b, quiet |
+| wake | 52.9 s | 9 | 7.9 | tt, band 8 |
+| lockrange | 25.0 s | 18 | 7.5 | tt, nominal |
+| model | 1 min 49 s | 3 | 5.5 | tt |
+| flow | 2 min 45 s | 1 | 2.8 | from an empty build folder |
+| supply | 2 min 9 s | 1 | 2.1 | tt, both parts |
+| coverage | 32.1 s | 3 | 1.6 | tt |
+| startup | 8.9 s | 3, and 6 more for the two circuit faults | 1.3 | tt |
+| powerdown | 54.5 s | 1 | 0.9 | fast |
+| logic | 6.4 s | 1, and 2 more for the two logic faults | 0.3 | tt |
+| core_startup | 5.4 s | 3 | 0.3 | tt |
+| noise | 6.8 s | 1 | 0.1 | tt |
 
-The table's rows add up to about 166 CPU minutes, and the builds and script tests to about 4 more, but several rows were taken beside other simulations, and all of them on an earlier machine, slower than the one that made the runs below; they have not been measured again here.
-
-The quiet clean-clone CI run of commit b022190 on 2026-12-21 (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`, nothing else running) took 6 min 25 s of wall time and 29.8 CPU minutes (user and system) on this 8-core AMD EPYC machine. It ended in SIGNOFF PASS on both configurations, with 194 script tests passed and the one listed miss, and every figure in its report (the figure each row is judged on) equals the results table's. A second quiet clean-clone run, of commit 4750769 the same evening, took 8 min 52 s and 39.0 CPU minutes with the same verdicts and figures, so a run's CPU time here varies by about a third. On this machine the benches run four to eight times faster than in the table: the startup bench at tt took 8.9 CPU seconds against the table's 39, with the same 9.05 ns. The architecture's section Budgets gives 97 CPU minutes (19 min 50 s on 8 cores) for a quiet clean-clone run of an earlier commit with the same benches on a slower machine, so CI stays within the 150 CPU minutes planned on either. On a 2-core machine its wall time comes to about half its CPU time while both cores stay busy; no run pinned to two cores was made here.
+The benches add up to about 30 CPU minutes. The quiet clean-clone CI run of the same commit (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`) took 6 min 32 s of wall time and 30.1 CPU minutes, with SIGNOFF PASS on both configurations (23 of 23 rows and 4 faults of ocalock.toml, and vco_core.toml) and 217 script tests passed with the one listed miss. Earlier quiet clean-clone runs on this machine took 29.8 CPU minutes (commit b022190) and 39.0 (commit 4750769), so a run's CPU time varies by about a third here. The architecture's section Budgets gives 97 CPU minutes for a quiet clean-clone run of an earlier commit on a slower machine, where the benches ran four to eight times slower than in this table (startup at tt took 39 CPU seconds there against 8.9 here). CI stays within its 150 CPU minutes on either. On a 2-core machine its wall time comes to about half its CPU time while both cores stay busy; no run pinned to two cores was made here.
 
 What was tried to bring the table's figures down:
 - The model bench at a 3 ps step took only 5% less CPU time, and the flow at 30% core utilisation 9% less, so neither was kept.
@@ -210,7 +210,7 @@ What was tried to bring the table's figures down:
 - Ending the wake record at 66 ns raised the divide error at slow, band 15 from 49.7 to 115.3 ppm, because fewer clk_count edges remain after lock.
 - The powerdown bench lets its step grow to 400 ps, and the logic part of the supply bench to 500 ps and runs clk_count only from 210 ns, because at a fixed 10 or 20 ps each bench ran longer than 30 CPU minutes once the counter and search were on kit-cell transistors.
 
-The largest shares left are the wake bench at a 2 ps step (63 minutes), which its divide error needs, the 18 lockrange runs (37 minutes) and the flow's pin access and detailed routing (15 minutes).
+The largest shares are the wake bench at a 2 ps step (7.9 minutes), which its divide error needs, the 18 lockrange runs (7.5 minutes) and the model bench (5.5 minutes).
 
 ## Sign-off
 

@@ -91,28 +91,28 @@ Each row holds at every corner unless the row names fewer. The source says how t
 - logic: the RTL in Icarus around the model;
 - routed: the logic after the stock OpenROAD flow.
 
-The figures come from the clean-clone CI run of commit 7171aa4 on 2026-12-21 (`signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c), except supply_current, whose bench was mended after that run (its figure comes from `signoff sim` of the mended supply bench at tt on 2026-12-21, in a copy of commit 7171aa4 under a path with capitals). Where a row has several band codes or mismatch samples, the figure is the worst of them at that corner. A blank cell is a corner that the row does not name.
+The figures come from the quiet clean-clone CI run of commit dff9977 on 2026-12-21 (`.ci/run`, which runs `signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c). Where a row has several band codes or mismatch samples, the figure is the worst of them at that corner. A blank cell is a corner that the row does not name.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| lo_locked_typical (wake, band 8) | at most 100 ppm | 22.2 | | | extracted |
-| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 32.1 | 49.7 | 15.6 | extracted |
-| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 24.8 | 33.9 | 23.5 | extracted |
-| vco_startup | at most 25 ns | 9.05 | 11.47 | 9.03 | extracted |
+| lo_locked_typical (wake, band 8) | at most 100 ppm | 19.8 | | | extracted |
+| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 27.4 | 47.8 | 13.1 | extracted |
+| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 24.5 | 31.9 | 22.7 | extracted |
+| vco_startup | at most 25 ns | 9.32 | 11.33 | 9.10 | extracted |
 | coverage_low (code 0, vctl 0.2 V) | at most 4.78 GHz | 4.493 | 4.312 | 4.675 | extracted |
 | coverage_high (code 15, vctl vdd - 0.2 V) | at least 4.99 GHz | 5.271 | 5.101 | 5.426 | extracted |
 | coverage_overlap (codes 7 and 8) | at least 30% | 74.1 | 67.1 | 78.9 | extracted |
 | model_coverage_low | at most 4.78 GHz | 4.493 | 4.312 | 4.676 | model |
 | model_coverage_high | at least 4.99 GHz | 5.271 | 5.101 | 5.427 | model |
-| model_overlap (every adjacent pair) | at least 30% | 73.2 | 66.1 | 78.3 | model |
-| divider_lock (codes 0, 8, 15, both ends) | at most 100 ppm | 35.6 | 28.9 | 31.2 | extracted |
-| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 38.3 | 34.2 | 34.1 | extracted |
+| model_overlap (every adjacent pair) | at least 30% | 73.3 | 66.1 | 78.3 | model |
+| divider_lock (codes 0, 8, 15, both ends) | at most 100 ppm | 36.9 | 27.4 | 28.4 | extracted |
+| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 42.4 | 34.2 | 28.4 | extracted |
 | search_time (every target 2400 to 2483 MHz) | at most 16 us | 13.32 | 13.32 | 13.32 | model |
-| search_margin (every target) | at least 15% | 36.2 | 31.3 | 36.1 | model |
-| supply_current | at most 24 mA | 12.58 | | | extracted |
-| powerdown_current | at most 5 uA | | | 0.315 | extracted |
-| model_agreement (48 points) | at most 0.5% | 0.025 | 0.029 | 0.027 | model |
-| logic_bench (failed checks) | 0 | 0 | | | logic |
+| search_margin (every target) | at least 15% | 36.0 | 32.7 | 37.4 | model |
+| supply_current | at most 24 mA | 12.61 | | | extracted |
+| powerdown_current | at most 5 uA | | | 0.302 | extracted |
+| model_agreement (48 points) | at most 0.5% | 0.024 | 0.029 | 0.028 | model |
+| logic_bench (failed checks, power-up case included) | 0 | 0 | | | logic |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic |
 | flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.063 | | | routed |
 | flow_hold | at least 0 ns | 0.220 | | | routed |
@@ -208,7 +208,7 @@ Every block works at every crossing: start-up at most 12.2 ns (25 ns), coverage 
 
 ### Power-down by block
 
-The powerdown bench gives 0.315 uA for the whole macro at the fast corner (1.98 V, 85 C), with enable low, clk_ref running and the logic on kit-cell transistors (clean-clone CI run of commit 7171aa4). The logic alone, with its input and output buffer cells, draws 0.050 uA in a scratch deck at the same corner with enable low and clk_ref running (2026-12-21, on the netlist of commit 7171aa4).
+The powerdown bench gives 0.302 uA for the whole macro at the fast corner (1.98 V, 85 C), with enable low, clk_ref running and the logic on kit-cell transistors (clean-clone CI run of commit dff9977; 0.315 uA on commit 7171aa4, with the earlier tune_hold). The logic alone, with its input and output buffer cells, draws 0.050 uA in a scratch deck at the same corner with enable low and clk_ref running (2026-12-21, on the netlist of commit 7171aa4).
 
 The analog split below was measured earlier at the same corner, with one supply source per block, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized and then replaced by the present one, whose current comes from the bias block and stops with it. It was not measured again by block.
 
@@ -225,7 +225,7 @@ The analog split below was measured earlier at the same corner, with one supply 
 | Reference source (1 MOhm to VDD) | 0.00005 |
 | Analog sum | 0.263 |
 | Logic with its pin buffers (new scratch deck) | 0.050 |
-| Total | 0.313, against 0.315 from the bench |
+| Total | 0.313, against 0.315 from the bench on commit 7171aa4 |
 
 In power-down the iref pin is disconnected from the bias diode by a series switch and rests high, so the reference source no longer sinks its 1.98 uA into the macro. Before the counter and search, the macro read 0.820 uA, of which 0.557 uA was put down to the earlier, smaller logic and the hold inverter. Why that logic drew more than the present one was not looked into.
 
@@ -287,23 +287,23 @@ The README gives the first chained run, whose chain broke at one preset, and the
 
 ## CPU time of each bench
 
-Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1` on an earlier 8-core machine, several of them beside other simulations. The flow runs on two threads, as on a 2-core CI machine.
+Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1`, one bench at a time with nothing else running, in a clean clone of commit dff9977 on 2026-12-21 (8-core AMD EPYC). The flow ran from an empty build folder with NUM_CORES left at 8, as CI leaves it.
 
-| Bench | CPU time a run | Runs in CI | CPU minutes in CI | Run it was taken from |
-|---|---|---|---|---|
-| wake | 7 min 0 s | 9 | 63.0 | tt, band 8, commit 7db228b, quiet |
-| lockrange | 2 min 4 s | 18 | 37.2 | tt, nominal, commit 7db228b, quiet |
-| model | 7 min 4 s | 3 | 21.2 | tt, commit 7171aa4, beside 3 other simulations |
-| flow | 15 min 20 s | 1 | 15.3 | `make flow` with NUM_CORES = 2, commit 7171aa4, beside 3 other simulations |
-| supply | 8 min 42 s | 1 | 8.7 | tt, both parts, mended bench, beside 3 to 4 other simulations |
-| coverage | 2 min 53 s | 3 | 8.6 | tt, commit 7db228b, quiet |
-| startup | 39 s | 3, and 6 more for the two circuit faults | 5.9 | tt, commit 7db228b, quiet |
-| powerdown | 2 min 57 s | 1 | 2.9 | fast, commit 7171aa4, beside 3 other simulations |
-| core_startup | 24 s | 3 | 1.2 | tt, commit 7db228b, quiet |
-| logic | 29 s | 1, and 1 more for the logic fault | 1.0 | commit 7171aa4, beside 3 other simulations |
-| noise | 38 s | 1 | 0.6 | tt, commit 7db228b, quiet |
+| Bench | CPU time a run | Runs in CI | CPU minutes in CI |
+|---|---|---|---|
+| wake | 52.9 s | 9 | 7.9 |
+| lockrange | 25.0 s | 18 | 7.5 |
+| model | 1 min 49 s | 3 | 5.5 |
+| flow | 2 min 45 s | 1 | 2.8 |
+| supply | 2 min 9 s | 1 | 2.1 |
+| coverage | 32.1 s | 3 | 1.6 |
+| startup | 8.9 s | 9, with the two circuit faults | 1.3 |
+| powerdown | 54.5 s | 1 | 0.9 |
+| logic | 6.4 s | 3, with the two logic faults | 0.3 |
+| core_startup | 5.4 s | 3 | 0.3 |
+| noise | 6.8 s | 1 | 0.1 |
 
-The benches add up to about 166 CPU minutes, with about 4 more for the builds and the script tests. The quiet clean-clone CI run of commit b022190 on 2026-12-21 took 29.8 CPU minutes and 6 min 25 s on a faster 8-core machine, where the same benches ran four to eight times faster than in the table; the README's CPU section says what that means for CI.
+The benches add up to about 30 CPU minutes. The quiet clean-clone CI run of the same commit took 30.1 CPU minutes and 6 min 32 s; the README's CPU section gives the earlier runs.
 
 ## Drawn VCO core
 

@@ -126,3 +126,4 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - The pushing script first read the steps in the wrong order: vtune carries about 100 mV peak to peak of tank ripple through the varactors, and the supply step kicks it by about 65 mV, because vctl is held only through 1 kOhm and the transmission gate. The script now finds each step on a smoothed signal and averages each level over whole VCO cycles.
 - The off bank plates are charged through source followers that end in subthreshold, so they creep upwards for microseconds after a wake (bit 3's plate rose from 0.91 to 1.07 V between 40 and 215 ns at tt, about 6 kHz of VCO a mV). The plan's 12 ns for the bank plates covers their jump, not this tail. The pushing bench steps late enough to keep the creep near 1% of each step's shift; over a search it was estimated at a few tenths of a count at most, and not measured.
 - The model's varactor is a quadratic through three levels, while the transistor tuning curve is S-shaped (at code 8 and fast, 58 MHz/V at both ends and 168 MHz/V in the middle). Between its fitted levels the model is off by up to about 0.3%, and its tuning gain at mid-span reads about two thirds of the transistors'. This is not repaired; the datasheet states it.
+- The first clean-clone CI after the parameter sets were made again (commit 0158c39) failed 5 script tests of the calibration chain. Their targets and counts had been chosen on the typical set of commit 7171aa4, which the tests read from model/. The chain and calibration scripts now take the folder of parameter sets as an option, and the tests use a set of their own in tests/cases.
