@@ -6,12 +6,7 @@
 .param band_code=0 tune_level=0.2
 .param kick=2m
 
-* SUPPLY AND REFERENCE
-vsup vdd 0 {vdd}
-iiref vdd iref 100u
-riref vdd iref 1meg
-ciref iref 0 100f
-xbias vdd 0 iref en enb ib_vco ib_buf ib_ilfd ib_cml1 ib_cml2 ib_cml3 ib_c2c ib_tune bias
+.include bias_fixture.spice
 
 * OPENED INJECTION
 * The buffer stays in place with both inputs at the VCO tank's DC level, so the
@@ -25,12 +20,8 @@ cw_inj inj 0 5f
 cw_lop lo_p 0 10f
 cw_lon lo_n 0 10f
 
-* LO LOAD, AS IN THE BLOCK BENCHES
-clo_p lo_p 0 50f
-clo_n lo_n 0 50f
-xdiv1 vdd 0 lo_p lo_n div1p div1n ib_cml1 en enb cml_div2
-cnext_p div1p 0 20f
-cnext_n div1n 0 20f
+* LO LOAD
+.include lo_load.spice
 
 * ENABLE
 ven en_drive 0 {vdd}
@@ -39,14 +30,7 @@ venb enb_drive 0 0
 renb enb_drive enb 300
 
 * BAND CODE
-vb0 b0_drive 0 {vdd * (band_code - 2 * floor(band_code / 2))}
-rb0 b0_drive b0 300
-vb1 b1_drive 0 {vdd * (floor(band_code / 2) - 2 * floor(band_code / 4))}
-rb1 b1_drive b1 300
-vb2 b2_drive 0 {vdd * (floor(band_code / 4) - 2 * floor(band_code / 8))}
-rb2 b2_drive b2 300
-vb3 b3_drive 0 {vdd * floor(band_code / 8)}
-rb3 b3_drive b3 300
+.include band_code.spice
 
 * FINE TUNE
 vctl_source tune_drive 0 {tune_level}

@@ -1,5 +1,5 @@
 * ocalock divider lock edge past a fine-tune end
-* scripts/lockedges.py sets code, tune, tank and the corner before including this deck.
+* scripts/lockedges.py sets band_code, tune, tank and the corner before including this deck.
 .include ../spice/vco.spice
 .include ../spice/lo_core.spice
 
@@ -12,14 +12,7 @@ venb enb_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 renb enb_drive enb 300
 
 * BAND CODE AND FINE TUNE
-vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
-rb0 b0_drive b0 300
-vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-rb1 b1_drive b1 300
-vb2 b2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
-rb2 b2_drive b2 300
-vb3 b3_drive 0 {vdd*floor(code/8)}
-rb3 b3_drive b3 300
+.include band_code.spice
 vctl vctl_drive 0 {tune}
 rctl vctl_drive vctl 1k
 
@@ -42,8 +35,8 @@ bdetune_lo lo_p lo_n i=-(1 - on_lo * v(ramp) / ramp_top) * i(vdetune_lo)
 .control
 set num_threads=1
 save xcore.vco_p xcore.vco_n lo_p lo_n ramp
-* At 5 ps the trapezoidal rule slowed the VCO tank by about 0.15% more than the
-* ILFD's, which moved every edge by that much against the model's 2 ps points.
+* At 5 ps the trapezoidal rule slowed the VCO tank more than the ILFD's, which
+* moved the centre of the edges by about 0.075% against the model's 2 ps points.
 tran 2p 130n 0 2p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)

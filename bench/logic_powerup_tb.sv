@@ -57,25 +57,21 @@ module logic_powerup_tb;
   endfunction
 
   // REGISTERS IN RESET
-  // Every register of the search and the counter at its reset value.
+  // Every register of the search and the counter at its reset value: wake_sync,
+  // ovr_sync, WAIT, timer, code, step_bit 1000, the rest zero.
+`define CTRL_REGISTERS(dut) {dut.ctrl.wake_sync, dut.ctrl.ovr_sync, 3'(dut.ctrl.state), dut.ctrl.timer, \
+    dut.ctrl.code, dut.ctrl.step_bit, dut.ctrl.window, dut.ctrl.count_below, dut.ctrl.count_above, \
+    dut.ctrl.window_meta, dut.ctrl.window_sync, dut.ctrl.window_last, dut.ctrl.count_low, dut.ctrl.carry, \
+    dut.ctrl.full}
+
   function automatic logic in_reset(int index);
-    logic [49:0] state;
+    logic [49:0] registers;
     case (index)
-      0: state = {dut_0.ctrl.wake_sync, dut_0.ctrl.ovr_sync, 3'(dut_0.ctrl.state), dut_0.ctrl.timer,
-                  dut_0.ctrl.code, dut_0.ctrl.step_bit, dut_0.ctrl.window, dut_0.ctrl.count_below,
-                  dut_0.ctrl.count_above, dut_0.ctrl.window_meta, dut_0.ctrl.window_sync,
-                  dut_0.ctrl.window_last, dut_0.ctrl.count_low, dut_0.ctrl.carry, dut_0.ctrl.full};
-      1: state = {dut_1.ctrl.wake_sync, dut_1.ctrl.ovr_sync, 3'(dut_1.ctrl.state), dut_1.ctrl.timer,
-                  dut_1.ctrl.code, dut_1.ctrl.step_bit, dut_1.ctrl.window, dut_1.ctrl.count_below,
-                  dut_1.ctrl.count_above, dut_1.ctrl.window_meta, dut_1.ctrl.window_sync,
-                  dut_1.ctrl.window_last, dut_1.ctrl.count_low, dut_1.ctrl.carry, dut_1.ctrl.full};
-      default: state = {dut_2.ctrl.wake_sync, dut_2.ctrl.ovr_sync, 3'(dut_2.ctrl.state), dut_2.ctrl.timer,
-                        dut_2.ctrl.code, dut_2.ctrl.step_bit, dut_2.ctrl.window, dut_2.ctrl.count_below,
-                        dut_2.ctrl.count_above, dut_2.ctrl.window_meta, dut_2.ctrl.window_sync,
-                        dut_2.ctrl.window_last, dut_2.ctrl.count_low, dut_2.ctrl.carry, dut_2.ctrl.full};
+      0:       registers = `CTRL_REGISTERS(dut_0);
+      1:       registers = `CTRL_REGISTERS(dut_1);
+      default: registers = `CTRL_REGISTERS(dut_2);
     endcase
-    // wake_sync, ovr_sync, WAIT, timer, code, step_bit 1000, the rest zero
-    return state === {4'b0, 3'd0, 7'd0, 4'd0, 4'b1000, 1'b0, 11'd0, 11'd0, 3'b0, 4'd0, 2'b0};
+    return registers === {4'b0, 3'd0, 7'd0, 4'd0, 4'b1000, 1'b0, 11'd0, 11'd0, 3'b0, 4'd0, 2'b0};
   endfunction
 
   // WAKE AND SEARCH

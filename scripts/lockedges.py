@@ -62,7 +62,7 @@ def write_deck(folder, corner, code, end, tank, netlists, pdk_root):
     tune = TUNE_END_V if end == "low" else vdd - TUNE_END_V
     text = corner_header(corner, pdk_root)
     text += "".join(f".include {netlists[cell]}\n" for cell in CELLS)
-    text += f".param code={code} tune={tune} tank={TANK_INDEX[tank]}\n"
+    text += f".param band_code={code} tune={tune} tank={TANK_INDEX[tank]}\n"
     text += f".include {ROOT / 'bench' / 'lockedges.sp'}\n"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)

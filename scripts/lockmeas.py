@@ -61,6 +61,22 @@ def rising_edges(time, signal, low, level):
     return np.array(edges)
 
 
+def window_edges(time, signal, start, end, min_swing):
+    """Rising edges of an oscillation between start and end, through the centre of
+    the window's second half, with a quarter of its swing as hysteresis."""
+    inside = (time >= start) & (time <= end)
+    t = time[inside]
+    v = signal[inside]
+    if len(v) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    tail = v[len(v) // 2:]
+    swing = 0.5 * (np.max(tail) - np.min(tail))
+    if swing <= 0 or swing < min_swing:
+        raise MeasureError(f"no oscillation between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    centre = 0.5 * (np.max(tail) + np.min(tail))
+    return rising_edges(t, v, centre - 0.25 * swing, centre)
+
+
 def differential_edges(time, signal):
     tail = signal[int(0.8 * len(signal)):]
     amplitude = 0.5 * (np.max(tail) - np.min(tail))

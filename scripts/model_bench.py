@@ -110,14 +110,7 @@ def window_frequency(time, vd, start, end, cycles=CYCLES, min_settle_s=MIN_SETTL
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 4 * cycles:
         raise lockmeas.MeasureError(f"too few samples between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
-    t = time[inside]
-    v = vd[inside]
-    tail = v[len(v) // 2:]
-    swing = 0.5 * (np.max(tail) - np.min(tail))
-    if swing < MIN_SWING_V:
-        raise lockmeas.MeasureError(f"no oscillation between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
-    centre = 0.5 * (np.max(tail) + np.min(tail))
-    edges = lockmeas.rising_edges(t, v, centre - 0.25 * swing, centre)
+    edges = lockmeas.window_edges(time, vd, start, end, MIN_SWING_V)
     if len(edges) < cycles + 1:
         raise lockmeas.MeasureError(f"fewer than {cycles} cycles between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
     window = edges[-(cycles + 1):]
@@ -169,10 +162,11 @@ def bank_ff(parameters, code):
     return sum(parameters[f"unit{bit}_ff"] for bit in range(4) if not (code >> bit) & 1)
 
 
-def varactor_ff(parameters, vctl, vdd):
-    """Quadratic through the three fitted levels, flat outside 0.2 .. vdd - 0.2."""
+def through_levels(parameters, prefix, vctl, vdd):
+    """Quadratic through the values PREFIX_low_ff, _held_ff and _high_ff at the
+    three fitted levels, flat outside 0.2 .. vdd - 0.2."""
     levels = [parameters[f"vctl_{tune}_v"] for tune in TUNES]
-    values = [parameters[f"cvar_{tune}_ff"] for tune in TUNES]
+    values = [parameters[f"{prefix}_{tune}_ff"] for tune in TUNES]
     x = min(max(vctl, max(levels[0], TUNE_END_V)), min(levels[2], vdd - TUNE_END_V))
     total = 0.0
     for i in range(3):
@@ -182,6 +176,10 @@ def varactor_ff(parameters, vctl, vdd):
                 term *= (x - levels[j]) / (levels[i] - levels[j])
         total += term
     return total
+
+
+def varactor_ff(parameters, vctl, vdd):
+    return through_levels(parameters, "cvar", vctl, vdd)
 
 
 def model_hz(parameters, code, vctl, vdd):
@@ -256,10 +254,7 @@ def compare(parameters, points, vdd, equation=None):
 # DIVIDER
 def copy_ff(parameters, vctl, vdd):
     """The ILFD's fine-tune copy, through its three fitted levels like the varactor."""
-    copy = dict(parameters)
-    for tune in TUNES:
-        copy[f"cvar_{tune}_ff"] = parameters[f"ilfd_copy_{tune}_ff"]
-    return varactor_ff(copy, vctl, vdd)
+    return through_levels(parameters, "ilfd_copy", vctl, vdd)
 
 
 def ilfd_hz(parameters, code, vctl, vdd):
@@ -274,6 +269,13 @@ def lock_half_width(parameters):
     """Lock range each side of the ILFD's own frequency, as a fraction of it:
     (1/2Q)(2/pi)(Iinj/Iosc) for injection into the tail."""
     return parameters["injection_ratio"] * 2 / math.pi / (2 * parameters["ilfd_q"])
+
+
+def divider_locked(parameters, code, vctl, vdd):
+    """Half the VCO within the lock range of the ILFD's own frequency."""
+    half_vco = model_hz(parameters, code, vctl, vdd) / 2
+    ilfd = ilfd_hz(parameters, code, vctl, vdd)
+    return abs(half_vco - ilfd) <= lock_half_width(parameters) * ilfd
 
 
 def fit_ilfd(points, inductance_nh=ILFD_INDUCTANCE_NH, codes=ILFD_CODES):
@@ -297,11 +299,11 @@ def compare_ilfd(parameters, points, vdd):
     return compare(parameters, points, vdd, ilfd_hz)
 
 
-def model_edges(parameters, code, vctl, vdd, half_width=None):
+def model_edges(parameters, code, vctl, vdd):
     """The model's lock edges as make lockedges measures them, in %: how far the
     ILFD's own frequency may fall (low) and the VCO's rise against it (high)
     before the divider lets go."""
-    width = lock_half_width(parameters) if half_width is None else half_width
+    width = lock_half_width(parameters)
     half_vco = model_hz(parameters, code, vctl, vdd) / 2
     ilfd = ilfd_hz(parameters, code, vctl, vdd)
     low = (1 - half_vco / ((1 + width) * ilfd)) * 100
@@ -346,18 +348,20 @@ def read_lock_edges(path, corner):
     return edges
 
 
-def edge_residual(parameters, recorded, vdd, half_width):
+def edge_residual(parameters, recorded, vdd):
     return [model - measured
             for (code, end), values in recorded.items()
-            for model, measured in zip(model_edges(parameters, code, end_level(end, vdd), vdd, half_width),
-                                       values)]
+            for model, measured in zip(model_edges(parameters, code, end_level(end, vdd), vdd), values)]
 
 
-def fit_injection(parameters, recorded, vdd):
-    """Iinj/Iosc that fits the recorded lock edges best in least squares."""
-    low, high = 1e-4, 0.2
-    cost = lambda width: sum(r * r for r in edge_residual(parameters, recorded, vdd, width))
+def fit_injection(parameters, recorded, vdd, low=1e-3, high=3.0):
+    """Iinj/Iosc that fits the recorded lock edges best in least squares, by a
+    golden-section search between low and high."""
+    def cost(ratio):
+        return sum(r * r for r in edge_residual(dict(parameters, injection_ratio=ratio), recorded, vdd))
+
     golden = (math.sqrt(5) - 1) / 2
+    bounds = (low, high)
     for _ in range(100):
         a = high - golden * (high - low)
         b = low + golden * (high - low)
@@ -365,10 +369,10 @@ def fit_injection(parameters, recorded, vdd):
             high = b
         else:
             low = a
-    width = (low + high) / 2
-    if not 2e-4 < width < 0.19:
-        raise BenchError(f"lock range fit ran to its bound ({width * 100:.3f}%)")
-    return width * math.pi / 2 * 2 * parameters["ilfd_q"]
+    ratio = (low + high) / 2
+    if not 1.01 * bounds[0] < ratio < 0.99 * bounds[1]:
+        raise BenchError(f"lock range fit ran to its bound (Iinj/Iosc {ratio:.4g})")
+    return ratio
 
 
 def coverage(parameters, vdd):
@@ -573,9 +577,7 @@ def main():
             if abs(f_low * 1e9 / expected[0] - 1) > 1e-6 or abs(f_high * 1e9 / expected[1] - 1) > 1e-6:
                 raise BenchError(f"the model in Icarus and the fit disagree at band {band}")
             for end, locked in zip(ENDS, (locked_low, locked_high)):
-                level = end_level(end, vdd)
-                offset = abs(model_hz(parameters, band, level, vdd) / 2 / ilfd_hz(parameters, band, level, vdd) - 1)
-                if locked != (offset <= width):
+                if locked != divider_locked(parameters, band, end_level(end, vdd), vdd):
                     raise BenchError(f"the model in Icarus and the fit disagree on lock at band {band}, {end} end")
                 if not locked:
                     raise BenchError(f"the divider is not locked at the {end} end of band {band}, "

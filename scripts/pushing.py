@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lockmeas import MeasureError, read_columns, rising_edges  # noqa: E402
+from lockmeas import MeasureError, read_columns, window_edges  # noqa: E402
 
 COLUMNS = ("vco", "vdd", "vtune", "code")   # code is read from the band pins
 WINDOW_S = 20e-9           # measured at each plateau's end
@@ -60,15 +60,7 @@ def cycle_frequency(edges):
 
 def window_cycles(time, vco, start, end):
     """Rising edges of the VCO inside the window."""
-    inside = (time >= start) & (time <= end)
-    t, v = time[inside], vco[inside]
-    if len(v) < 2:
-        raise MeasureError(f"no samples between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
-    amplitude = 0.5 * (np.max(v) - np.min(v))
-    if amplitude <= 0:
-        raise MeasureError(f"the VCO does not swing between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
-    centre = 0.5 * (np.max(v) + np.min(v))
-    edges = rising_edges(t, v, centre - 0.25 * amplitude, centre)
+    edges = window_edges(time, vco, start, end, 0.0)
     if len(edges) - 1 < MIN_CYCLES:
         raise MeasureError(f"only {max(len(edges) - 1, 0)} VCO cycles between "
                            f"{start * 1e9:.1f} and {end * 1e9:.1f} ns")

@@ -196,25 +196,33 @@ def test_lock_range_follows_the_tail_injection_relation():
     assert model_bench.lock_half_width(dict(parameters, ilfd_q=5.0)) == pytest.approx(1 / (10 * math.pi))
 
 
-def centred(parameters, code, vctl):
-    """The ILFD's fixed capacitance set so that it runs at exactly half the VCO."""
-    half = model_bench.model_hz(parameters, code, vctl, VDD) / 2
+def with_ilfd_at(parameters, code, vctl, ratio):
+    """The ILFD's fixed capacitance set so that it runs at ratio times half the VCO."""
+    half = model_bench.model_hz(parameters, code, vctl, VDD) / 2 * ratio
     total = model_bench.capacitance_ff(half, parameters["ilfd_inductance_nh"])
     rest = parameters["ilfd_unit_ff"] * (15 - code) + model_bench.copy_ff(parameters, vctl, VDD)
     return dict(parameters, ilfd_c0_ff=total - rest)
 
 
 def test_model_edges_known_answer_and_sign():
-    parameters = centred(full_parameters(KNOWN), 8, 0.2)
-    width = 0.02
-    low, high = model_bench.model_edges(parameters, 8, 0.2, VDD, width)
+    # Iinj/Iosc = 0.02 pi Q gives a lock range of 2% each side
+    parameters = dict(with_ilfd_at(full_parameters(KNOWN), 8, 0.2, 1.0), injection_ratio=0.02 * math.pi * 10)
+    low, high = model_bench.model_edges(parameters, 8, 0.2, VDD)
     assert low == pytest.approx((1 - 1 / 1.02) * 100, rel=1e-6)
     assert high == pytest.approx((1 / 0.98 - 1) * 100, rel=1e-6)
     # an ILFD that runs high has further to fall and less room above
     above = dict(parameters, ilfd_c0_ff=parameters["ilfd_c0_ff"] - 10.0)
-    low_above, high_above = model_bench.model_edges(above, 8, 0.2, VDD, width)
+    low_above, high_above = model_bench.model_edges(above, 8, 0.2, VDD)
     assert low_above > low + 0.3 and high_above < high - 0.3
     assert low_above - low == pytest.approx(high - high_above, rel=0.05)
+
+
+def test_divider_holds_inside_its_lock_range_only():
+    # a lock range of 2% each side of the ILFD's own frequency
+    parameters = dict(full_parameters(KNOWN), injection_ratio=0.02 * math.pi * 10)
+    for ilfd, locked in ((1.0, True), (1 / 1.0199, True), (1 / 1.0201, False), (1 / 0.9801, True),
+                         (1 / 0.9799, False)):
+        assert model_bench.divider_locked(with_ilfd_at(parameters, 8, 0.9, ilfd), 8, 0.9, VDD) == locked, ilfd
 
 
 def test_injection_fit_recovers_its_ratio():
@@ -389,10 +397,9 @@ def test_model_in_icarus_loses_lock_where_the_equation_does(tmp_path):
     # The ILFD centred on half the VCO at the low end of code 8, with a lock
     # range too narrow for the high end, where the copy leaves it behind.
     parameters = full_parameters(model_bench.fit(synthetic_points(), VDD))
-    parameters = centred(parameters, 8, 0.2)
+    parameters = with_ilfd_at(parameters, 8, 0.2, 1.0)
     parameters["ilfd_copy_low_ff"] = 120.0
     parameters["injection_ratio"] = 0.3
-    width = model_bench.lock_half_width(parameters)
     params_path = tmp_path / "params.txt"
     model_bench.write_parameters(params_path, parameters, "tt", VDD, 27)
     targets = tuple(range(2400, 2484, 6))
@@ -400,10 +407,8 @@ def test_model_in_icarus_loses_lock_where_the_equation_does(tmp_path):
     flags = set()
     for band, _, _, _, locked_low, locked_high in results.values():
         for end, locked in zip(model_bench.ENDS, (locked_low, locked_high)):
-            level = model_bench.end_level(end, VDD)
-            offset = abs(model_bench.model_hz(parameters, band, level, VDD) / 2
-                         / model_bench.ilfd_hz(parameters, band, level, VDD) - 1)
-            assert locked == (offset <= width), (band, end)
+            assert locked == model_bench.divider_locked(parameters, band, model_bench.end_level(end, VDD), VDD), \
+                (band, end)
             flags.add(locked)
     assert flags == {True, False}
 
