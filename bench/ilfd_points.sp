@@ -13,12 +13,9 @@
 * injection gate keeps its bias and its load but carries no signal.
 xbuf vdd 0 vdd vdd inj ib_buf en enb vco_buffer
 
-* DIVIDER WITH ITS COIL AND WIRES, AS IN LO_CORE
+* DIVIDER WITH ITS COIL, AS IN LO_CORE
 xilfd vdd 0 inj lo_p lo_n ib_ilfd en enb b0 b1 b2 b3 vctl ilfd
 xcoil lo_p lo_n 0 coil_4n
-cw_inj inj 0 5f
-cw_lop lo_p 0 10f
-cw_lon lo_n 0 10f
 
 * LO LOAD
 .include lo_load.spice

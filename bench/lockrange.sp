@@ -37,8 +37,7 @@ set tune = vctl
 save xcore.vco_p xcore.vco_n lo_p lo_n vctl vdd
 save xcore.xvco.xvco_core.tail xcore.xvco.xvco_core.na0 xcore.xvco.xvco_core.nb0 xcore.xvco.xvco_core.g0
 save xcore.xilfd.tail xcore.xilfd.cg_p xcore.xilfd.cg_n
-save xcore.xilfd.na0 xcore.xilfd.nb0 xcore.xilfd.g0 xcore.xilfd.na1 xcore.xilfd.nb1 xcore.xilfd.g1
-save xcore.xilfd.na2 xcore.xilfd.nb2 xcore.xilfd.g2 xcore.xilfd.na3 xcore.xilfd.nb3 xcore.xilfd.g3
+save xcore.xilfd.na0 xcore.xilfd.nb0 xcore.xilfd.g0
 tran 5p 184n 0 5p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)

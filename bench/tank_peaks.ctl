@@ -27,29 +27,19 @@ let peak_ilfd_pair_vsg_v = vecmax(late * (v({$core}.xilfd.tail) - lo_low))
 let peak_ilfd_pair_vgd_v = vecmax(late * abs(lo_pv - lo_nv))
 
 * BANK SWITCHES
-* Every VCO bank unit is alike and has plates of its own, and the drawn core labels
+* Every bank unit is alike and has plates of its own, and the drawn cells label
 * only bit 0's, so bit 0 stands for the units in its state (on at codes 0 and 8, off
-* at 15). The ILFD bank has one plate pair a bit.
+* at 15).
 let plate_p = v({$core}.xvco.xvco_core.na0)
 let plate_n = v({$core}.xvco.xvco_core.nb0)
 let gate = v({$core}.xvco.xvco_core.g0)
 let peak_vco_bank_vgd_v = vecmax(late * (abs(plate_p - gate) + abs(plate_n - gate) + abs(abs(plate_p - gate) - abs(plate_n - gate))) / 2)
 let peak_vco_bank_vds_v = vecmax(late * abs(plate_p - plate_n))
-let peak_ilfd_bank_vgd_v = 0
-let peak_ilfd_bank_vds_v = 0
-foreach bit 0 1 2 3
-  let plate_p = v({$core}.xilfd.na$bit)
-  let plate_n = v({$core}.xilfd.nb$bit)
-  let gate = v({$core}.xilfd.g$bit)
-  let vgd = vecmax(late * (abs(plate_p - gate) + abs(plate_n - gate) + abs(abs(plate_p - gate) - abs(plate_n - gate))) / 2)
-  let vds = vecmax(late * abs(plate_p - plate_n))
-  if vgd > peak_ilfd_bank_vgd_v
-    let peak_ilfd_bank_vgd_v = vgd
-  end
-  if vds > peak_ilfd_bank_vds_v
-    let peak_ilfd_bank_vds_v = vds
-  end
-end
+let plate_p = v({$core}.xilfd.na0)
+let plate_n = v({$core}.xilfd.nb0)
+let gate = v({$core}.xilfd.g0)
+let peak_ilfd_bank_vgd_v = vecmax(late * (abs(plate_p - gate) + abs(plate_n - gate) + abs(abs(plate_p - gate) - abs(plate_n - gate))) / 2)
+let peak_ilfd_bank_vds_v = vecmax(late * abs(plate_p - plate_n))
 
 foreach name peak_vco_bank_vgd_v peak_vco_bank_vds_v peak_vco_pair_vgs_v peak_vco_pair_vgd_v peak_vco_pair_vgb_v peak_vco_moscap_vgb_v peak_vco_varactor_vgw_v peak_ilfd_copy_vgw_v peak_ilfd_moscap_vgw_v peak_ilfd_pair_vsg_v peak_ilfd_pair_vgd_v peak_ilfd_bank_vgd_v peak_ilfd_bank_vds_v
   let value = $name

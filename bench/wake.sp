@@ -19,8 +19,7 @@ set tune = xdut.vctl
 save v(xdut.xcore.vco_p) v(xdut.xcore.vco_n) v(lo_p) v(lo_n) v(clk_count) v(enable) vdd xdut.vctl
 save xdut.xcore.xvco.xvco_core.tail xdut.xcore.xvco.xvco_core.na0 xdut.xcore.xvco.xvco_core.nb0 xdut.xcore.xvco.xvco_core.g0
 save xdut.xcore.xilfd.tail xdut.xcore.xilfd.cg_p xdut.xcore.xilfd.cg_n
-save xdut.xcore.xilfd.na0 xdut.xcore.xilfd.nb0 xdut.xcore.xilfd.g0 xdut.xcore.xilfd.na1 xdut.xcore.xilfd.nb1 xdut.xcore.xilfd.g1
-save xdut.xcore.xilfd.na2 xdut.xcore.xilfd.nb2 xdut.xcore.xilfd.g2 xdut.xcore.xilfd.na3 xdut.xcore.xilfd.nb3 xdut.xcore.xilfd.g3
+save xdut.xcore.xilfd.na0 xdut.xcore.xilfd.nb0 xdut.xcore.xilfd.g0
 * A 4 ps step read 114.7 ppm of divide error at slow, band 15, where 2 ps reads 45.4.
 tran 2p 80n 0 2p
 let vco = v(xdut.xcore.vco_p) - v(xdut.xcore.vco_n)

@@ -10,9 +10,4 @@ xbuf vdd vss vco_p vco_n inj ib_buf en enb vco_buffer
 xilfd vdd vss inj lop lon ib_ilfd en enb b0 b1 b2 b3 vctl ilfd
 xcoil lop lon vss coil_4n
 
-* WIRES
-cw_inj inj vss 5f  $ wire estimate
-cw_lop lop vss 10f  $ wire estimate
-cw_lon lon vss 10f  $ wire estimate
-
 .ends lo_core
