@@ -69,9 +69,9 @@ $(BUILD)/flow/done: $(FLOW_INPUTS)
 # Magic goes on after a script error, so the rule checks for the GDS it should have written.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/vco_core.gds $(BUILD)/pex/vco_core.spice
+layout: $(BUILD)/layout/vco_core.gds $(BUILD)/pex/vco_core.spice $(BUILD)/layout/ilfd.gds $(BUILD)/pex/ilfd.spice
 
-$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl
+$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	VCO_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/vco_core.log 2>&1
@@ -83,10 +83,24 @@ $(BUILD)/pex/vco_core.spice: $(BUILD)/layout/vco_core.gds $(BUILD)/xschem/vco_co
 	signoff extract signoff/vco_core.toml vco_core -D pex= --to $(BUILD)/extracted
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/vco_core.spice $@
 
-layout-plot: doc/vco_core_layout.png
+$(BUILD)/layout/ilfd.gds: layout/ilfd.tcl layout/draw.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	ILFD_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/ilfd.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/ilfd.log"; exit 1; }
+
+$(BUILD)/pex/ilfd.spice: $(BUILD)/layout/ilfd.gds $(BUILD)/xschem/ilfd.spice scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	signoff extract signoff/ilfd.toml ilfd -D pex= --to $(BUILD)/extracted
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/ilfd.spice $@
+
+layout-plot: doc/vco_core_layout.png doc/ilfd_layout.png
 
 doc/vco_core_layout.png: scripts/render_layout.py $(BUILD)/layout/vco_core.gds
 	$(PYTHON) scripts/render_layout.py $(BUILD)/layout/vco_core.gds $@
+
+doc/ilfd_layout.png: scripts/render_layout.py $(BUILD)/layout/ilfd.gds
+	$(PYTHON) scripts/render_layout.py $(BUILD)/layout/ilfd.gds $@ --width 600 --height 450
 
 # MAIN JOB
 wake: all

@@ -156,6 +156,8 @@ def main(argv=None):
     parser.add_argument("--cells", default=str(ROOT / "build" / "xschem"))
     parser.add_argument("--core", default=str(ROOT / "build" / "pex" / "vco_core.spice"),
                         help="netlist of vco_core, by default the drawn core as extracted")
+    parser.add_argument("--ilfd", default=str(ROOT / "build" / "pex" / "ilfd.spice"),
+                        help="netlist of ilfd, by default the drawn divider as extracted")
     parser.add_argument("--out", default=str(ROOT / "build" / "lockedges"))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
@@ -165,6 +167,7 @@ def main(argv=None):
     cells_dir = Path(args.cells).resolve()
     netlists = {cell: cells_dir / f"{cell}.spice" for cell in CELLS}
     netlists["vco_core"] = Path(args.core).resolve()
+    netlists["ilfd"] = Path(args.ilfd).resolve()
     missing = [cell for cell, path in netlists.items() if not path.is_file()]
     if missing:
         print(f"lockedges: no netlist for {', '.join(missing)}", file=sys.stderr)

@@ -111,6 +111,11 @@ def test_missing_core_fails(tmp_path, capsys):
     assert "vco_core" in capsys.readouterr().err
 
 
+def test_missing_ilfd_fails(tmp_path, capsys):
+    assert lockedges.main(["--ilfd", str(tmp_path / "ilfd.spice")]) == 1
+    assert "ilfd" in capsys.readouterr().err
+
+
 def test_written_table_names_its_run_for_the_model_bench(tmp_path):
     edges = {(corner, code, end, tank): (2.0 + 0.1 * code, False)
              for corner in ("tt", "slow", "fast") for code in (0, 8, 15)

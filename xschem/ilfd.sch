@@ -99,9 +99,9 @@ C {devices/lab_pin.sym} 1100 600 0 0 {name=l13 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} 1100 680 0 0 {name=l14 sig_type=std_logic lab=lon}
 T {LO taps: coil_4n across lop and lon, centre tap at vss} 1000 560 0 0 0.15 0.15 {}
 T {TANK: FIXED CAPACITANCE AND FINE-TUNE COPY} -100 750 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1A model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X comment="9.4 a half: free-running divider on f_VCO/2 at mid tune, tt, with the floorplan's wiring"}
-T {9.4 a half: free-running divider on f_VCO/2 at mid tune, tt, with the floorplan's wiring} 20 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 900 2 0 {name=C1B model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X comment="C1A reversed, so each side carries one bottom plate"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1A model=cap_mim_m3_1 W=8.88 L=8.88 MF=1 spiceprefix=X comment="8.88 a half: free-running divider on f_VCO/2 at mid tune, tt, both tanks extracted"}
+T {8.88 a half: free-running divider on f_VCO/2 at mid tune, tt, both tanks extracted} 20 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 900 2 0 {name=C1B model=cap_mim_m3_1 W=8.88 L=8.88 MF=1 spiceprefix=X comment="C1A reversed, so each side carries one bottom plate"}
 T {C1A reversed, so each side carries one bottom plate} 180 960 0 0 0.15 0.15 {}
 N 160 870 160 840 {lab=lop}
 C {devices/lab_pin.sym} 160 840 0 0 {name=l15b sig_type=std_logic lab=lop}
@@ -175,9 +175,9 @@ C {devices/lab_pin.sym} 1800 1180 0 0 {name=l36 sig_type=std_logic lab=vdd}
 N 1780 1120 1760 1120 {lab=vss}
 C {devices/lab_pin.sym} 1760 1120 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 1020 0 0 {name=l38 sig_type=std_logic lab=cg_n}
-T {BAND CAPACITORS: 1, 2, 4 AND 8 UNITS, PLATE WIRING ESTIMATED} -100 1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C10 model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="4.54: codes 0, 8 and 15 move the divider as far as the VCO"}
-T {4.54: codes 0, 8 and 15 move the divider as far as the VCO} 20 1610 0 0 0.15 0.15 {}
+T {BAND CAPACITORS: 1, 2, 4 AND 8 UNITS} -100 1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C10 model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="4.62: codes 0, 8 and 15 move the divider as far as the VCO, extracted"}
+T {4.62: codes 0, 8 and 15 move the divider as far as the VCO, extracted} 20 1610 0 0 0.15 0.15 {}
 N 0 1570 0 1540 {lab=lop}
 C {devices/lab_pin.sym} 0 1540 0 0 {name=l39 sig_type=std_logic lab=lop}
 N 0 1630 0 1660 {lab=na0}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 0 1660 0 0 {name=l42 sig_type=std_logic lab=na0}
 C {devices/lab_pin.sym} 0 1780 0 0 {name=l43 sig_type=std_logic lab=nb0}
 N 0 1750 0 1780 {lab=nb0}
 N 0 1780 0 1810 {lab=nb0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1840 2 0 {name=C11 model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="matches C10"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1840 2 0 {name=C11 model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="matches C10"}
 T {matches C10} 20 1850 0 0 0.15 0.15 {}
 N 0 1870 0 1900 {lab=lon}
 C {devices/lab_pin.sym} 0 1900 0 0 {name=l44 sig_type=std_logic lab=lon}
@@ -247,7 +247,7 @@ N 380 2110 380 2130 {lab=r0}
 N 380 2130 380 2150 {lab=r0}
 N 380 2130 440 2130 {lab=r0}
 C {devices/lab_pin.sym} 440 2130 0 0 {name=l60 sig_type=std_logic lab=r0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1600 0 0 {name=C20[1:0] model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="one unit each, as C10"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1600 0 0 {name=C20[1:0] model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="one unit each, as C10"}
 T {one unit each, as C10} 720 1610 0 0 0.15 0.15 {}
 N 700 1570 700 1540 {lab=lop}
 C {devices/lab_pin.sym} 700 1540 0 0 {name=l61 sig_type=std_logic lab=lop}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 700 1660 0 0 {name=l64 sig_type=std_logic lab=na1[1:0]}
 C {devices/lab_pin.sym} 700 1780 0 0 {name=l65 sig_type=std_logic lab=nb1[1:0]}
 N 700 1750 700 1780 {lab=nb1[1:0]}
 N 700 1780 700 1810 {lab=nb1[1:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1840 2 0 {name=C21[1:0] model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="matches C20"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1840 2 0 {name=C21[1:0] model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="matches C20"}
 T {matches C20} 720 1850 0 0 0.15 0.15 {}
 N 700 1870 700 1900 {lab=lon}
 C {devices/lab_pin.sym} 700 1900 0 0 {name=l66 sig_type=std_logic lab=lon}
@@ -318,7 +318,7 @@ N 1080 2110 1080 2130 {lab=r1}
 N 1080 2130 1080 2150 {lab=r1}
 N 1080 2130 1140 2130 {lab=r1}
 C {devices/lab_pin.sym} 1140 2130 0 0 {name=l82 sig_type=std_logic lab=r1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C30[3:0] model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="one unit each, as C10"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C30[3:0] model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="one unit each, as C10"}
 T {one unit each, as C10} 1420 1610 0 0 0.15 0.15 {}
 N 1400 1570 1400 1540 {lab=lop}
 C {devices/lab_pin.sym} 1400 1540 0 0 {name=l83 sig_type=std_logic lab=lop}
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} 1400 1660 0 0 {name=l86 sig_type=std_logic lab=na2[3:0]}
 C {devices/lab_pin.sym} 1400 1780 0 0 {name=l87 sig_type=std_logic lab=nb2[3:0]}
 N 1400 1750 1400 1780 {lab=nb2[3:0]}
 N 1400 1780 1400 1810 {lab=nb2[3:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1840 2 0 {name=C31[3:0] model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="matches C30"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1840 2 0 {name=C31[3:0] model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="matches C30"}
 T {matches C30} 1420 1850 0 0 0.15 0.15 {}
 N 1400 1870 1400 1900 {lab=lon}
 C {devices/lab_pin.sym} 1400 1900 0 0 {name=l88 sig_type=std_logic lab=lon}
@@ -389,7 +389,7 @@ N 1780 2110 1780 2130 {lab=r2}
 N 1780 2130 1780 2150 {lab=r2}
 N 1780 2130 1840 2130 {lab=r2}
 C {devices/lab_pin.sym} 1840 2130 0 0 {name=l104 sig_type=std_logic lab=r2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1600 0 0 {name=C40[7:0] model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="one unit each, as C10"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1600 0 0 {name=C40[7:0] model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="one unit each, as C10"}
 T {one unit each, as C10} 2120 1610 0 0 0.15 0.15 {}
 N 2100 1570 2100 1540 {lab=lop}
 C {devices/lab_pin.sym} 2100 1540 0 0 {name=l105 sig_type=std_logic lab=lop}
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 2100 1660 0 0 {name=l108 sig_type=std_logic lab=na3[7:0]
 C {devices/lab_pin.sym} 2100 1780 0 0 {name=l109 sig_type=std_logic lab=nb3[7:0]}
 N 2100 1750 2100 1780 {lab=nb3[7:0]}
 N 2100 1780 2100 1810 {lab=nb3[7:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1840 2 0 {name=C41[7:0] model=cap_mim_m3_1 W=4.54 L=4.54 MF=1 spiceprefix=X comment="matches C40"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1840 2 0 {name=C41[7:0] model=cap_mim_m3_1 W=4.62 L=4.62 MF=1 spiceprefix=X comment="matches C40"}
 T {matches C40} 2120 1850 0 0 0.15 0.15 {}
 N 2100 1870 2100 1900 {lab=lon}
 C {devices/lab_pin.sym} 2100 1900 0 0 {name=l110 sig_type=std_logic lab=lon}
@@ -460,54 +460,6 @@ N 2480 2110 2480 2130 {lab=r3}
 N 2480 2130 2480 2150 {lab=r3}
 N 2480 2130 2540 2130 {lab=r3}
 C {devices/lab_pin.sym} 2540 2130 0 0 {name=l126 sig_type=std_logic lab=r3}
-C {devices/capa.sym} 460 1720 0 0 {name=CW0A m=1 value=3f footprint=1206 device="wire estimate" comment="wire estimate: 3 fF a unit plate"}
-N 460 1690 460 1670 {lab=na0}
-C {devices/lab_pin.sym} 460 1670 0 0 {name=lw0Ap sig_type=std_logic lab=na0}
-N 460 1750 460 1770 {lab=vss}
-C {devices/lab_pin.sym} 460 1770 0 0 {name=lw0Am sig_type=std_logic lab=vss}
-T {wire estimate: 3 fF a unit plate} 420 1790 0 0 0.15 0.15 {}
-C {devices/capa.sym} 580 1720 0 0 {name=CW0B m=1 value=3f footprint=1206 device="wire estimate" comment="matches CW0A"}
-N 580 1690 580 1670 {lab=nb0}
-C {devices/lab_pin.sym} 580 1670 0 0 {name=lw0Bp sig_type=std_logic lab=nb0}
-N 580 1750 580 1770 {lab=vss}
-C {devices/lab_pin.sym} 580 1770 0 0 {name=lw0Bm sig_type=std_logic lab=vss}
-T {matches CW0A} 540 1810 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1160 1720 0 0 {name=CW1A[1:0] m=1 value=3f footprint=1206 device="wire estimate" comment="one a unit plate, as CW0A"}
-N 1160 1690 1160 1670 {lab=na1[1:0]}
-C {devices/lab_pin.sym} 1160 1670 0 0 {name=lw1Ap sig_type=std_logic lab=na1[1:0]}
-N 1160 1750 1160 1770 {lab=vss}
-C {devices/lab_pin.sym} 1160 1770 0 0 {name=lw1Am sig_type=std_logic lab=vss}
-T {one a unit plate, as CW0A} 1120 1790 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1280 1720 0 0 {name=CW1B[1:0] m=1 value=3f footprint=1206 device="wire estimate" comment="one a unit plate, as CW0A"}
-N 1280 1690 1280 1670 {lab=nb1[1:0]}
-C {devices/lab_pin.sym} 1280 1670 0 0 {name=lw1Bp sig_type=std_logic lab=nb1[1:0]}
-N 1280 1750 1280 1770 {lab=vss}
-C {devices/lab_pin.sym} 1280 1770 0 0 {name=lw1Bm sig_type=std_logic lab=vss}
-T {one a unit plate, as CW0A} 1240 1810 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1860 1720 0 0 {name=CW2A[3:0] m=1 value=3f footprint=1206 device="wire estimate" comment="one a unit plate, as CW0A"}
-N 1860 1690 1860 1670 {lab=na2[3:0]}
-C {devices/lab_pin.sym} 1860 1670 0 0 {name=lw2Ap sig_type=std_logic lab=na2[3:0]}
-N 1860 1750 1860 1770 {lab=vss}
-C {devices/lab_pin.sym} 1860 1770 0 0 {name=lw2Am sig_type=std_logic lab=vss}
-T {one a unit plate, as CW0A} 1820 1790 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1980 1720 0 0 {name=CW2B[3:0] m=1 value=3f footprint=1206 device="wire estimate" comment="one a unit plate, as CW0A"}
-N 1980 1690 1980 1670 {lab=nb2[3:0]}
-C {devices/lab_pin.sym} 1980 1670 0 0 {name=lw2Bp sig_type=std_logic lab=nb2[3:0]}
-N 1980 1750 1980 1770 {lab=vss}
-C {devices/lab_pin.sym} 1980 1770 0 0 {name=lw2Bm sig_type=std_logic lab=vss}
-T {one a unit plate, as CW0A} 1940 1810 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2560 1720 0 0 {name=CW3A[7:0] m=1 value=3f footprint=1206 device="wire estimate" comment="one a unit plate, as CW0A"}
-N 2560 1690 2560 1670 {lab=na3[7:0]}
-C {devices/lab_pin.sym} 2560 1670 0 0 {name=lw3Ap sig_type=std_logic lab=na3[7:0]}
-N 2560 1750 2560 1770 {lab=vss}
-C {devices/lab_pin.sym} 2560 1770 0 0 {name=lw3Am sig_type=std_logic lab=vss}
-T {one a unit plate, as CW0A} 2520 1790 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2680 1720 0 0 {name=CW3B[7:0] m=1 value=3f footprint=1206 device="wire estimate" comment="one a unit plate, as CW0A"}
-N 2680 1690 2680 1670 {lab=nb3[7:0]}
-C {devices/lab_pin.sym} 2680 1670 0 0 {name=lw3Bp sig_type=std_logic lab=nb3[7:0]}
-N 2680 1750 2680 1770 {lab=vss}
-C {devices/lab_pin.sym} 2680 1770 0 0 {name=lw3Bm sig_type=std_logic lab=vss}
-T {one a unit plate, as CW0A} 2640 1810 0 0 0.15 0.15 {}
 T {GATE RAIL} 2800 1960 0 0 0.3 0.3 {}
 T {The on gates sit at gate_rail, 0.87 of vdd while enabled, as in the VCO bank: the on plates dip below vss with the LO's common-mode ripple.} 2800 1990 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2860 2080 0 0 {name=R2 W=0.35 L=12 model=res_high_po spiceprefix=X mult=3 comment="3 in parallel, 3.8 kOhm, as R1 of the VCO bank"}
@@ -541,48 +493,3 @@ N 3560 2110 3560 2140 {lab=vss}
 C {devices/lab_pin.sym} 3560 2140 0 0 {name=l136 sig_type=std_logic lab=vss}
 N 3560 2080 3590 2080 {lab=vss}
 C {devices/lab_pin.sym} 3590 2080 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {WIRING ESTIMATE FROM THE FLOORPLAN} 1500 -200 0 0 0.3 0.3 {}
-T {Bank array of 7 x 5 units with dummies under two m4 LO buses of about 190 um; pair, MOS capacitors and fixed MIM halves north of the buses;} 1500 -160 0 0 0.15 0.15 {}
-T {fine-tune copy at the two bus ends. Plates as the drawn VCO core (2.4 to 3.4 fF), LO about 10 fF a side more than its tank.} 1500 -140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1520 0 0 0 {name=CWP m=1 value=90f footprint=1206 device="wire estimate" comment="LO bus, straps, pair and copy: 90 fF a side"}
-N 1520 -30 1520 -50 {lab=lop}
-C {devices/lab_pin.sym} 1520 -50 0 0 {name=lCWPp sig_type=std_logic lab=lop}
-N 1520 30 1520 50 {lab=vss}
-C {devices/lab_pin.sym} 1520 50 0 0 {name=lCWPm sig_type=std_logic lab=vss}
-T {LO bus, straps, pair and copy: 90 fF a side} 1480 70 0 1 0.15 0.15 {}
-C {devices/capa.sym} 1680 0 0 0 {name=CWN m=1 value=90f footprint=1206 device="wire estimate" comment="matches CWP"}
-N 1680 -30 1680 -50 {lab=lon}
-C {devices/lab_pin.sym} 1680 -50 0 0 {name=lCWNp sig_type=std_logic lab=lon}
-N 1680 30 1680 50 {lab=vss}
-C {devices/lab_pin.sym} 1680 50 0 0 {name=lCWNm sig_type=std_logic lab=vss}
-T {matches CWP} 1640 70 0 1 0.15 0.15 {}
-C {devices/capa.sym} 1840 0 0 0 {name=CWX m=1 value=40f footprint=1206 device="wire estimate" comment="bus to bus and pair drains: 40 fF"}
-N 1840 -30 1840 -50 {lab=lop}
-C {devices/lab_pin.sym} 1840 -50 0 0 {name=lCWXp sig_type=std_logic lab=lop}
-N 1840 30 1840 50 {lab=lon}
-C {devices/lab_pin.sym} 1840 50 0 0 {name=lCWXm sig_type=std_logic lab=lon}
-T {bus to bus and pair drains: 40 fF} 1800 70 0 1 0.15 0.15 {}
-C {devices/capa.sym} 2000 0 0 0 {name=CWT m=1 value=30f footprint=1206 device="wire estimate" comment="pair n-well and tail straps: 30 fF"}
-N 2000 -30 2000 -50 {lab=tail}
-C {devices/lab_pin.sym} 2000 -50 0 0 {name=lCWTp sig_type=std_logic lab=tail}
-N 2000 30 2000 50 {lab=vss}
-C {devices/lab_pin.sym} 2000 50 0 0 {name=lCWTm sig_type=std_logic lab=vss}
-T {pair n-well and tail straps: 30 fF} 1960 70 0 1 0.15 0.15 {}
-C {devices/capa.sym} 2160 0 0 0 {name=CWI m=1 value=8f footprint=1206 device="wire estimate" comment="shielded injection gate wire: 8 fF"}
-N 2160 -30 2160 -50 {lab=inj}
-C {devices/lab_pin.sym} 2160 -50 0 0 {name=lCWIp sig_type=std_logic lab=inj}
-N 2160 30 2160 50 {lab=vss}
-C {devices/lab_pin.sym} 2160 50 0 0 {name=lCWIm sig_type=std_logic lab=vss}
-T {shielded injection gate wire: 8 fF} 2120 70 0 1 0.15 0.15 {}
-C {devices/capa.sym} 2320 0 0 0 {name=CWGP m=1 value=20f footprint=1206 device="wire estimate" comment="C5 bottom plate over substrate: 20 fF"}
-N 2320 -30 2320 -50 {lab=cg_p}
-C {devices/lab_pin.sym} 2320 -50 0 0 {name=lCWGPp sig_type=std_logic lab=cg_p}
-N 2320 30 2320 50 {lab=vss}
-C {devices/lab_pin.sym} 2320 50 0 0 {name=lCWGPm sig_type=std_logic lab=vss}
-T {C5 bottom plate over substrate: 20 fF} 2280 70 0 1 0.15 0.15 {}
-C {devices/capa.sym} 2480 0 0 0 {name=CWGN m=1 value=20f footprint=1206 device="wire estimate" comment="matches CWGP"}
-N 2480 -30 2480 -50 {lab=cg_n}
-C {devices/lab_pin.sym} 2480 -50 0 0 {name=lCWGNp sig_type=std_logic lab=cg_n}
-N 2480 30 2480 50 {lab=vss}
-C {devices/lab_pin.sym} 2480 50 0 0 {name=lCWGNm sig_type=std_logic lab=vss}
-T {matches CWGP} 2440 70 0 1 0.15 0.15 {}
