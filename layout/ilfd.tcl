@@ -3,11 +3,11 @@
 set pair_w      100     ;# M5, M6 each
 set pair_nf     20
 set pair_l      0.15
-set tail_w      20      ;# M3
-set tail_nf     4
+set tail_w      10      ;# M3
+set tail_nf     2
 set tail_l      0.18
-set inj_w       45      ;# M4
-set inj_nf      9
+set inj_w       55      ;# M4
+set inj_nf      11
 set inj_l       0.18
 set diode_w     3       ;# M1
 set diode_l     0.18

@@ -27,10 +27,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int(
 T {W=1: holds ib at vdd when disabled} 50 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M1 W=3 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=3 L=0.18: 100 uA diode. Tail devices at L=0.15 leak 1.5 uA off at fast"}
 T {W=3 L=0.18: 100 uA diode. Tail devices at L=0.15 leak 1.5 uA off at fast} 310 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M3 W=20 L=0.18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=20: 0.67 mA, keeps the divider oscillating before injection"}
-T {W=20: 0.67 mA, keeps the divider oscillating before injection} 570 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 0 0 0 {name=M4 W=45 L=0.18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=45 L=0.18: 55 fF of gate, most of the tail current"}
-T {W=45 L=0.18: 55 fF of gate, most of the tail current} 910 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M3 W=10 L=0.18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=10: 0.33 mA, the tail share that the injection does not modulate"}
+T {W=10: 0.33 mA, the tail share that the injection does not modulate} 570 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 0 0 0 {name=M4 W=55 L=0.18 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="W=55 L=0.18: 67 fF of gate, 85% of the tail current, for the lock range extracted"}
+T {W=55 L=0.18: 67 fF of gate, 85% of the tail current, for the lock range extracted} 910 10 0 0 0.15 0.15 {}
 N 20 -30 20 -120 {lab=vdd}
 N 20 0 40 0 {lab=vdd}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
