@@ -21,8 +21,9 @@ rctl vctl_drive vctl 1k
 * Across the VCO it lowers the injection, across the ILFD it lowers the divider,
 * so the two runs find the edges on either side of the operating point. The
 * capacitance is a fixed capacitor whose current a controlled source cancels in
-* part, because a ramped charge source needs picosecond steps.
-.param ramp_start=60n ramp_stop=130n detune_max=0.09p
+* part, because a ramped charge source needs picosecond steps. The ramp detunes
+* the divider by about 4% at slow and code 0, past its widest lock edge.
+.param ramp_start=60n ramp_stop=151n detune_max=0.117p
 .param ramp_top={detune_max*1e12} on_vco={tank == 1 ? 1 : 0} on_lo={tank == 2 ? 1 : 0}
 vramp ramp 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {ramp_top})
 cdetune_vco xcore.vco_p detune_vco {detune_max}
@@ -37,7 +38,7 @@ set num_threads=1
 save xcore.vco_p xcore.vco_n lo_p lo_n ramp
 * At 5 ps the trapezoidal rule slowed the VCO tank more than the ILFD's, which
 * moved the centre of the edges by about 0.075% against the model's 2 ps points.
-tran 2p 130n 0 2p
+tran 2p 151n 0 2p
 let vco = v(xcore.vco_p) - v(xcore.vco_n)
 let lo = v(lo_p) - v(lo_n)
 let detune_pf = v(ramp)
