@@ -13,11 +13,10 @@
 * TANK AMPLITUDE
 * The buffer is driven by an ideal sine on each input in place of the VCO tank, centred at
 * vdd as the tank is. Its amplitude is half the tank's differential peak in the macro, from
-* a copy of the lockrange bench that holds vctl through tune_hold, runs code 0 for 50 ns and
-* then code 15, and measures the 10 ns before the band step and before the end, at 2 ps
-* (`signoff sim build/ilfd_hold/amplitude.toml buffer_drive --corner CORNER`, a configuration
-* that adds that bench to the sign-off one, on commit 48abf1f). The buffer's drive node
-* there is given for comparison with the drive_amplitude_v figures below.
+* a copy of the lockrange bench, kept outside the project, that holds vctl through
+* tune_hold, runs code 0 for 50 ns and then code 15, and measures the 10 ns before the band
+* step and before the end, at 2 ps (`signoff sim` at each corner on commit 48abf1f). The
+* buffer's drive node there is given for comparison with the drive_amplitude_v figures below.
 *
 *   corner  tank, code 0  tank, code 15  drive, code 0  drive, code 15  (V)
 *   tt      0.2733        0.3413         0.4550         0.5097

@@ -326,10 +326,13 @@ concern a warm-wake mode that is not built yet.
        parasitics to CI.
      - medium
      - The wake and lockrange benches keep their steps, each judged on the
-       whole bench at every corner (README, CPU time). The drawn ILFD is
-       not built yet; its additions are to be priced from quiet runs before
-       they go in, and a run pinned to two cores timed then.
-     - the whole benches at every corner in CI; the CPU time in the README.
+       whole bench at every corner (README, CPU time). The drawn ILFD's
+       additions were priced from quiet runs (README, CPU time): ilfd_hold,
+       its DRC, LVS and extraction, the extracted divider in every macro
+       bench and in the model's points. A clean-clone CI run pinned to two
+       cores was timed with them in.
+     - the whole benches at every corner in CI; the CPU time and the
+       two-core run in the README.
    * - R33
      - A warm wake that accepted a retained code on one count would know
        only which side of the target that code lies.

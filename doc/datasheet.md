@@ -86,48 +86,49 @@ enable or rst_n must be low while the supply comes up. Either holds every regist
 ## Specification
 
 Each row holds at every corner unless the row names fewer. The source says how the figure was made:
-- extracted: transistors, with the drawn VCO core as Magic extracts it (capacitance only) and every other block a schematic with its wire estimates;
+- extracted: transistors, with the drawn cells named in the row (the VCO core, the ILFD or both) as Magic extracts them (capacitance only) and every other block a schematic. Every transistor bench of the macro carries both tanks;
 - model: the real-number SystemVerilog model, fitted at the same corner;
 - logic: the RTL in Icarus around the model;
 - routed: the logic after the stock OpenROAD flow.
 
-The figures come from the quiet clean-clone CI run of commit dff9977 on 2026-12-21 (`.ci/run`, which runs `signoff run` of signoff/ocalock.toml and signoff/vco_core.toml, signoff 1.6c). Where a row has several band codes or mismatch samples, the figure is the worst of them at that corner. A blank cell is a corner that the row does not name.
+The figures come from the quiet clean-clone CI run of commit db56e89 on 2026-12-22 (`.ci/run`, which runs `signoff run` of signoff/ocalock.toml, signoff/vco_core.toml and signoff/ilfd.toml, signoff 1.6c). Where a row has several band codes or mismatch samples, the figure is the worst of them at that corner. A blank cell is a corner that the row does not name.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| lo_locked_typical (wake, band 8) | at most 100 ppm | 19.8 | | | extracted |
-| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 27.4 | 47.8 | 13.1 | extracted |
-| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 24.5 | 31.9 | 22.7 | extracted |
-| vco_startup | at most 25 ns | 9.32 | 11.33 | 9.10 | extracted |
-| coverage_low (code 0, vctl 0.2 V) | at most 4.78 GHz | 4.493 | 4.312 | 4.675 | extracted |
-| coverage_high (code 15, vctl vdd - 0.2 V) | at least 4.99 GHz | 5.271 | 5.101 | 5.426 | extracted |
-| coverage_overlap (codes 7 and 8) | at least 30% | 74.1 | 67.1 | 78.9 | extracted |
-| model_coverage_low | at most 4.78 GHz | 4.493 | 4.312 | 4.676 | model |
-| model_coverage_high | at least 4.99 GHz | 5.271 | 5.101 | 5.427 | model |
+| lo_locked_typical (wake, band 8) | at most 100 ppm | 15.4 | | | VCO core and ILFD extracted |
+| lo_locked (wake, bands 0, 8, 15) | at most 100 ppm | 21.5 | 23.4 | 7.2 | VCO core and ILFD extracted |
+| enable_to_lock (wake, bands 0, 8, 15) | at most 50 ns | 23.4 | 29.7 | 23.5 | VCO core and ILFD extracted |
+| vco_startup | at most 25 ns | 9.71 | 11.73 | 10.53 | VCO core and ILFD extracted |
+| coverage_low (code 0, vctl 0.2 V) | at most 4.78 GHz | 4.494 | 4.313 | 4.676 | VCO core and ILFD extracted |
+| coverage_high (code 15, vctl vdd - 0.2 V) | at least 4.99 GHz | 5.272 | 5.103 | 5.426 | VCO core and ILFD extracted |
+| coverage_overlap (codes 7 and 8) | at least 30% | 74.1 | 67.1 | 78.8 | VCO core and ILFD extracted |
+| model_coverage_low | at most 4.78 GHz | 4.494 | 4.313 | 4.676 | model |
+| model_coverage_high | at least 4.99 GHz | 5.272 | 5.102 | 5.427 | model |
 | model_overlap (every adjacent pair) | at least 30% | 73.3 | 66.1 | 78.3 | model |
-| divider_lock (codes 0, 8, 15, both ends) | at most 100 ppm | 36.9 | 27.4 | 28.4 | extracted |
-| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 42.4 | 34.2 | 28.4 | extracted |
+| divider_lock (codes 0, 8, 15, both ends) | at most 100 ppm | 14.6 | 13.7 | 27.4 | VCO core and ILFD extracted |
+| divider_lock_mismatch (5 samples a corner) | at most 100 ppm | 16.4 | 28.3 | 15.0 | VCO core and ILFD extracted |
 | search_time (every target 2400 to 2483 MHz) | at most 16 us | 13.32 | 13.32 | 13.32 | model |
-| search_margin (every target) | at least 15% | 36.0 | 32.7 | 37.4 | model |
-| supply_current | at most 24 mA | 12.61 | | | extracted |
-| powerdown_current | at most 5 uA | | | 0.302 | extracted |
-| model_agreement (48 points) | at most 0.5% | 0.024 | 0.029 | 0.028 | model |
+| search_margin (every target) | at least 15% | 35.5 | 32.1 | 36.2 | model |
+| supply_current | at most 24 mA | 12.67 | | | VCO core and ILFD extracted |
+| powerdown_current | at most 5 uA | | | 0.303 | VCO core and ILFD extracted |
+| model_agreement (48 points) | at most 0.5% | 0.022 | 0.030 | 0.027 | model |
 | logic_bench (failed checks, power-up case included) | 0 | 0 | | | logic |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic |
 | flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.063 | | | routed |
 | flow_hold | at least 0 ns | 0.220 | | | routed |
 | flow_drc | 0 | 0 | | | routed |
 | flow_antenna | 0 | 0 | | | routed |
-| phase_noise (stretch, 1 MHz offset) | at most -110 dBc/Hz | -119.6 | | | extracted, Leeson estimate |
-| core_startup (vco_core alone, code 0, vctl 0.2 V) | at most 25 ns | 7.24 | 7.30 | 8.65 | extracted |
+| phase_noise (stretch, 1 MHz offset) | at most -110 dBc/Hz | -119.6 | | | VCO core and ILFD extracted, Leeson estimate |
+| core_startup (vco_core alone, code 0, vctl 0.2 V) | at most 25 ns | 7.24 | 7.30 | 8.65 | VCO core extracted |
+| ilfd_hold (ilfd alone, codes 0 and 15, 1.5% above and below) | at most 100 ppm | 1.16 | 1.29 | 0.00 | ILFD extracted |
 
-The logic and flow rows are given in the tt column because they depend on no analog corner: the logic bench runs at the model's typical parameters, and the flow times the routed logic at its own slow and fast Liberty corners. core_startup is the one row of signoff/vco_core.toml, which also checks the drawn core's DRC and LVS.
+The logic and flow rows are given in the tt column because they depend on no analog corner: the logic bench runs at the model's typical parameters, and the flow times the routed logic at its own slow and fast Liberty corners. core_startup is the one row of signoff/vco_core.toml and ilfd_hold the one row of signoff/ilfd.toml, which also check each drawn cell's DRC and LVS.
 
 The stretch row phase_noise gates nothing. Its figure is a Leeson estimate from .noise figures, because ngspice has no periodic noise analysis.
 
 ### Tuning
 
-The model bench simulates 48 points of the VCO on transistors at each corner (every code at vctl = 0.2 V, the held level and vdd - 0.2 V), fits f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))) to codes 0, 1, 2, 4, 8 and 15, and compares the model with all 48 points. It fits the ILFD's own tank in the same way to its free-running frequency with the injection opened, at codes 0, 8 and 15 and the same three levels, and its injection (Iinj/Iosc) to the divider lock edges below. The curves are the model's at each corner, from `make model-params` on commit 1f8e165 (5.4 CPU minutes for the three corners).
+The model bench simulates 48 points of the VCO on transistors at each corner (every code at vctl = 0.2 V, the held level and vdd - 0.2 V), fits f = 1/(2π·sqrt(L·(C0 + bank(code) + Cvar(vctl)))) to codes 0, 1, 2, 4, 8 and 15, and compares the model with all 48 points. It fits the ILFD's own tank in the same way to its free-running frequency with the injection opened, at codes 0, 8 and 15 and the same three levels, and its injection (Iinj/Iosc) to the divider lock edges below. The curves are the model's at each corner, from the model bench in the clean-clone CI run of commit db56e89, whose fit equals `make model-params` on commit ac0e39e.
 
 ![Model tuning curves, tt](tuning_tt.png)
 ![Model tuning curves, slow](tuning_slow.png)
@@ -135,15 +136,15 @@ The model bench simulates 48 points of the VCO on transistors at each corner (ev
 
 | Corner | Held level | VCO agreement (48) | ILFD agreement (9) | Iinj/Iosc (lock range) | Lock edges, worst difference | f_min / f_max | Least overlap | Search time | Least margin (target, band) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.962 V | 0.024% | 0.030% | 0.857 (±2.73%) | 0.29% | 4.493 / 5.271 GHz | 73.3% | 13.32 us | 36.0% (2482 MHz, band 11) |
-| slow | 0.935 V | 0.029% | 0.022% | 0.850 (±2.71%) | 0.40% | 4.312 / 5.101 GHz | 66.1% | 13.32 us | 32.7% (2471 MHz, band 13) |
-| fast | 1.000 V | 0.028% | 0.059% | 0.764 (±2.43%) | 0.42% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 37.4% (2400 MHz, band 1) |
+| tt | 0.962 V | 0.022% | 0.019% | 0.832 (±2.65%) | 0.21% | 4.494 / 5.272 GHz | 73.3% | 13.32 us | 35.5% (2482 MHz, band 11) |
+| slow | 0.936 V | 0.030% | 0.012% | 0.832 (±2.65%) | 0.20% | 4.313 / 5.102 GHz | 66.1% | 13.32 us | 32.1% (2421 MHz, band 12) |
+| fast | 0.999 V | 0.027% | 0.030% | 0.752 (±2.39%) | 0.33% | 4.676 / 5.427 GHz | 78.3% | 13.32 us | 36.2% (2471 MHz, band 5) |
 
 The model's bands overlap by 73 to 75% at every adjacent pair at tt, and the step between codes grows from 33 MHz at code 0 to 46 MHz at code 15. The parameter sets are model/params_tt.txt, params_slow.txt and params_fast.txt.
 
 ### Supply pushing
 
-The macro has no regulator. The varactor sits between the tank, which is centred at VDD through its coil, and vctl, which is referred to ground, so a rise of VDD acts on the VCO as a fall of vtune does. `make pushing` wakes the macro at band 8 with vtune at VDD/2, steps the supply by 50 mV towards 1.8 V 300 ns after enable, and steps vtune by 20 mV 60 ns later (bench/pushing.sp, outside CI). Each frequency is taken over the last 20 ns of its plateau. The table is `make pushing` on commit 1251cf2, 2026-12-21 (13.6 CPU minutes for the three corners).
+The macro has no regulator. The varactor sits between the tank, which is centred at VDD through its coil, and vctl, which is referred to ground, so a rise of VDD acts on the VCO as a fall of vtune does. `make pushing` wakes the macro at band 8 with vtune at VDD/2, steps the supply by 50 mV towards 1.8 V 300 ns after enable, and steps vtune by 20 mV 60 ns later (bench/pushing.sp, outside CI). Each frequency is taken over the last 20 ns of its plateau. The table is `make pushing` on commit 1251cf2, 2026-12-21 (13.6 CPU minutes for the three corners). The ILFD was then a schematic with its wire estimates, and the table has not been made again with the drawn ILFD.
 
 | Corner | Code | VDD before / after (V) | f_VCO before / after (GHz) | Pushing (MHz/V) | Tuning gain (MHz/V) | Pushing / tuning gain |
 |---|---|---|---|---|---|---|
@@ -160,40 +161,40 @@ The macro has no regulator. The varactor sits between the tank, which is centred
 
 ![Wake at band 8, typical corner](wake_tt_band8.png)
 
-The wake plot is the tt, band 8 run of the wake bench on commit 24ed65c. lock_ns is the time from enable after which the LO phase, taken against half the VCO phase at every LO edge, stays within 0.02 LO cycles of its final value until the record ends.
+The wake plot is the tt, band 8 run of the wake bench in the clean-clone CI run of commit db56e89. lock_ns is the time from enable after which the LO phase, taken against half the VCO phase at every LO edge, stays within 0.02 LO cycles of its final value until the record ends.
 
 ### Divider lock edges
 
-`make lockedges` locks the divider at each fine-tune end of codes 0, 8 and 15, then ramps a bench capacitance across the ILFD tank (pushing the ILFD low) or across the VCO tank (pushing it high) until the LO slips by a quarter cycle. The edge is given in % of f_VCO/2, and the margin is the nearer edge. The plan asks for at least 0.7%. The table is `make lockedges` on commit c1a3116, 2026-12-21, at a 2 ps step (20.5 CPU minutes, 5.2 minutes on 4 cores, quiet machine). It is kept as model/lock_edges.md, to which the model bench fits each corner's Iinj/Iosc. An earlier run at a 5 ps step (commit 24ed65c) read every edge's centre about 0.075% high, because that step slows the VCO tank more than the ILFD's, and its least margin was 1.83%.
+`make lockedges` locks the divider at each fine-tune end of codes 0, 8 and 15, then ramps a bench capacitance across the ILFD tank (pushing the ILFD low) or across the VCO tank (pushing it high) until the LO slips by a quarter cycle. The edge is given in % of f_VCO/2, and the margin is the nearer edge. The plan asks for at least 0.7%. The table is `make lockedges` on commit f0784f3, 2026-12-22, with both tanks extracted, at a 2 ps step (38.1 CPU minutes, 9.7 minutes on 4 cores). It is kept as model/lock_edges.md, to which the model bench fits each corner's Iinj/Iosc.
 
 | Code | Corner | End | ILFD low by (%) | ILFD high by (%) | Margin (%) |
 |---|---|---|---|---|---|
-| 0 | fast | high | 2.34 | 2.39 | 2.34 |
-| 0 | fast | low | 2.52 | 1.92 | 1.92 |
-| 0 | slow | high | 2.64 | 2.33 | 2.33 |
-| 0 | slow | low | 2.79 | 2.24 | 2.24 |
-| 0 | tt | high | 2.66 | 2.62 | 2.62 |
-| 0 | tt | low | 2.79 | 2.36 | 2.36 |
-| 8 | fast | high | 2.39 | 2.65 | 2.39 |
-| 8 | fast | low | 2.63 | 2.05 | 2.05 |
-| 8 | slow | high | 2.92 | 2.54 | 2.54 |
-| 8 | slow | low | 3.05 | 2.41 | 2.41 |
-| 8 | tt | high | 2.77 | 2.77 | 2.77 |
-| 8 | tt | low | 2.95 | 2.50 | 2.50 |
-| 15 | fast | high | 2.33 | 3.01 | 2.33 |
-| 15 | fast | low | 2.69 | 2.26 | 2.26 |
-| 15 | slow | high | 3.05 | 2.76 | 2.76 |
-| 15 | slow | low | 3.19 | 2.63 | 2.63 |
-| 15 | tt | high | 2.70 | 3.01 | 2.70 |
-| 15 | tt | low | 3.02 | 2.66 | 2.66 |
+| 0 | fast | high | 1.68 | 3.03 | 1.68 |
+| 0 | fast | low | 1.98 | 2.45 | 1.98 |
+| 0 | slow | high | 3.21 | 1.96 | 1.96 |
+| 0 | slow | low | 3.34 | 1.73 | 1.73 |
+| 0 | tt | high | 2.60 | 2.65 | 2.60 |
+| 0 | tt | low | 2.79 | 2.26 | 2.26 |
+| 8 | fast | high | 1.63 | 3.37 | 1.63 |
+| 8 | fast | low | 1.98 | 2.66 | 1.98 |
+| 8 | slow | high | 3.41 | 1.99 | 1.99 |
+| 8 | slow | low | 3.55 | 1.70 | 1.70 |
+| 8 | tt | high | 2.64 | 2.78 | 2.64 |
+| 8 | tt | low | 2.89 | 2.33 | 2.33 |
+| 15 | fast | high | 1.51 | 3.76 | 1.51 |
+| 15 | fast | low | 1.94 | 2.91 | 1.94 |
+| 15 | slow | high | 3.57 | 1.87 | 1.87 |
+| 15 | slow | low | 3.70 | 1.54 | 1.54 |
+| 15 | tt | high | 2.60 | 2.96 | 2.60 |
+| 15 | tt | low | 2.93 | 2.38 | 2.38 |
 
-The model's own edges at each corner, printed by the model bench beside these, differ from them by at most 0.29% (tt), 0.40% (slow) and 0.42% (fast). The README gives the typical comparison row by row.
+The least margin is 1.51% (fast, code 15, high end). Before the ILFD was drawn it was 1.92% (commit c1a3116, fast, code 0, low end), and 1.90% at fast on the floorplan's wiring estimate. The extracted wiring is the same capacitance at every corner while the MIM and MOS capacitance moves with it, so the divider now sits about 1% below the middle of its lock range at fast and about 1% above it at slow, with tt in the middle. The model's own edges at each corner, printed by the model bench beside these, differ from them by at most 0.21% (tt), 0.20% (slow) and 0.33% (fast). The README gives the typical comparison row by row.
 
 ![Divider lock range](lockedges.png)
 
 ### Crossed corners
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, outside CI (bench/crossings.toml adds them to the sign-off configuration for `signoff sim` only): startup (VCO and bias), coverage (VCO, varactor, tune_hold), lockrange (buffer, ILFD, first CML stage, nominal only), powerdown (every block and the logic on kit-cell transistors), wake at band 15 (the whole macro, the CML chain at its fastest) and, at 85 C and 1.62 V, the model bench. The model bench there takes the recorded lock time and lock edges of the locked corner of the same process. The locked corners stay as they are. The table is `make crossings` on commit 17cefa0, 2026-12-21 (20.3 CPU minutes, 4.5 minutes on 8 cores, quiet machine).
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow, outside CI (bench/crossings.toml adds them to the sign-off configuration for `signoff sim` only): startup (VCO and bias), coverage (VCO, varactor, tune_hold), lockrange (buffer, ILFD, first CML stage, nominal only), powerdown (every block and the logic on kit-cell transistors), wake at band 15 (the whole macro, the CML chain at its fastest) and, at 85 C and 1.62 V, the model bench. The model bench there takes the recorded lock time and lock edges of the locked corner of the same process. The locked corners stay as they are. The table is `make crossings` on commit 17cefa0, 2026-12-21 (20.3 CPU minutes, 4.5 minutes on 8 cores, quiet machine), with the ILFD still a schematic with its wire estimates. It has not been run again with the drawn ILFD.
 
 | Crossing | start_ns | f_min / f_max (GHz) | Overlap 7/8 | Held level in span (7 / 8) | Lockrange (ppm) | Power-down (uA) | Wake band 15: lock_ns / ppm | Model: search margin |
 |---|---|---|---|---|---|---|---|---|
@@ -208,9 +209,9 @@ Every block works at every crossing: start-up at most 12.2 ns (25 ns), coverage 
 
 ### Power-down by block
 
-The powerdown bench gives 0.302 uA for the whole macro at the fast corner (1.98 V, 85 C), with enable low, clk_ref running and the logic on kit-cell transistors (clean-clone CI run of commit dff9977; 0.315 uA on commit 7171aa4, with the earlier tune_hold). The logic alone, with its input and output buffer cells, draws 0.050 uA in a scratch deck at the same corner with enable low and clk_ref running (2026-12-21, on the netlist of commit 7171aa4).
+The powerdown bench gives 0.303 uA for the whole macro at the fast corner (1.98 V, 85 C), with enable low, clk_ref running and the logic on kit-cell transistors (clean-clone CI run of commit db56e89, both tanks extracted; 0.302 uA on commit dff9977; 0.315 uA on commit 7171aa4, with the earlier tune_hold). The logic alone, with its input and output buffer cells, draws 0.050 uA in a scratch deck at the same corner with enable low and clk_ref running (2026-12-21, on the netlist of commit 7171aa4).
 
-The analog split below was measured earlier at the same corner, with one supply source per block, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized and then replaced by the present one, whose current comes from the bias block and stops with it. It was not measured again by block.
+The analog split below was measured earlier at the same corner, with one supply source per block, in scratch decks on 2026-12-21, before the ILFD's last re-centring (its bank unit, fixed MIM and MOS capacitors changed, not its tail), before the bank gate rails were added (their dividers are opened in power-down) and before tune_hold's replica was re-sized and then replaced by the present one, whose current comes from the bias block and stops with it. It was not measured again by block, nor with the drawn ILFD.
 
 | Block | Power-down current (uA) |
 |---|---|
@@ -231,7 +232,7 @@ In power-down the iref pin is disconnected from the bias diode by a series switc
 
 ### Peak device voltages
 
-The lockrange bench (both fine-tune ends of codes 0, 8 and 15) and the wake bench print the peak voltages across the tank devices at every corner, from node voltages after start-up. The worst figures at the fast corner (1.98 V, 85 C) in the signoff run of commit 24ed65c, whose analog macro has not changed since:
+The lockrange bench (both fine-tune ends of codes 0, 8 and 15) and the wake bench print the peak voltages across the tank devices at every corner, from node voltages after start-up. The worst figures at the fast corner (1.98 V, 85 C) in the clean-clone CI run of commit db56e89, with both tanks extracted:
 
 | Device | Peak | Across | Where |
 |---|---|---|---|
@@ -239,25 +240,25 @@ The lockrange bench (both fine-tune ends of codes 0, 8 and 15) and the wake benc
 | VCO pair | 0.82 V | gate to drain | lockrange |
 | VCO pair, drains and gates | 2.38 V | to the substrate | lockrange |
 | VCO MOS capacitors (thick oxide) | 2.38 V | gate to body | lockrange |
-| VCO varactor | 2.11 V | gate to well | lockrange, vctl 0.2 V |
-| VCO bank switches | 1.86 V / 0.61 V | gate to plate / drain to source | lockrange |
-| ILFD fine-tune copy | 2.23 V | gate to well | lockrange, vctl 0.2 V |
-| ILFD MOS capacitors (thick oxide) | 2.49 V | gate to well | lockrange |
-| ILFD pair | 1.40 V / 1.18 V | source to gate / gate to drain | lockrange |
-| ILFD bank switches | 1.91 V / 0.97 V | gate to plate / drain to source | lockrange |
+| VCO varactor | 2.12 V | gate to well | lockrange, vctl 0.2 V |
+| VCO bank switches | 1.85 V / 0.61 V | gate to plate / drain to source | lockrange |
+| ILFD fine-tune copy | 2.26 V | gate to well | lockrange, vctl 0.2 V |
+| ILFD MOS capacitors (thick oxide) | 2.49 V | gate to well | wake, band 15 |
+| ILFD pair | 1.35 V / 1.15 V | source to gate / gate to drain | wake, band 15, and lockrange |
+| ILFD bank switches | 1.88 V / 0.87 V | gate to plate / drain to source | lockrange |
 
 The fixed MOS capacitors of both tanks are thick-oxide devices (nfet_g5v0d10v5 in the VCO, pfet_g5v0d10v5 in the ILFD), so their peaks are within their rating. Three thin-oxide devices exceed the 1.98 V supply maximum, and each is a stated exception:
 - The VCO pair's gate and drain reach VDD plus the swing against the substrate, 2.38 V. The tank is centred on VDD, and gate-to-source and gate-to-drain stay under 1.2 V, so the oxide is not stressed across the channel.
-- The varactor's gate reaches VDD plus the swing against a well at vctl = 0.2 V, 2.11 V. The fine tune needs exactly that range.
-- The ILFD's fine-tune copy sees the same, 2.23 V at vctl = 0.2 V, because it copies the varactor's bias.
+- The varactor's gate reaches VDD plus the swing against a well at vctl = 0.2 V, 2.12 V. The fine tune needs exactly that range.
+- The ILFD's fine-tune copy sees the same, 2.26 V at vctl = 0.2 V, because it copies the varactor's bias.
 
 The VCO's off bank plates rest at VDD - Vt instead of VDD. The bank inverters of both tanks run from a gate rail at 0.87 of VDD (1.72 V at fast), made by a resistor divider (3.8 kOhm over 23 kOhm, 68 uA at fast) that a switch opens in power-down, with a 0.2 pF gate capacitor to hold it while the inverters switch. With the gates at VDD an on switch saw 2.13 V (VCO) and 2.19 V (ILFD) at fast, mostly when its bit turned off and the b edge kicked the gate above the supply as the plates swung below vss. The cost is gate drive at slow, where the on switches see 1.41 V instead of 1.62 V.
 
 ### Transistor calibration
 
-`make calibrate` runs the band search of the whole macro on transistors at tt, target 2440 MHz, outside CI: every block as in the wake bench with the drawn core extracted, the logic in Icarus through d_cosim, band_ovr_en low, vtune = 0.9 V and a 3 ps trapezoidal step. The tank noise is silenced with `alter` after 150 ns, once both oscillators run. The search runs as four chained count windows, each a wake of its own in which the bench's wrapper of the logic presets the search registers to what the earlier windows left; the chain holds only if every window ends with the registers that the next one preset.
+`make calibrate` runs the band search of the whole macro on transistors at tt, target 2440 MHz, outside CI: every block as in the wake bench, the logic in Icarus through d_cosim, band_ovr_en low, vtune = 0.9 V and a 3 ps trapezoidal step. The tank noise is silenced with `alter` after 150 ns, once both oscillators run. The search runs as four chained count windows, each a wake of its own in which the bench's wrapper of the logic presets the search registers to what the earlier windows left; the chain holds only if every window ends with the registers that the next one preset.
 
-Record of `make calibrate` on commit ed87796, 2026-12-21 (four runs side by side on 8 cores, 25 CPU minutes for each of windows 0 to 2 and 27 for window 3, 27 minutes of wall time):
+Record of `make calibrate` on commit ed87796, 2026-12-21 (four runs side by side on 8 cores, 25 CPU minutes for each of windows 0 to 2 and 27 for window 3, 27 minutes of wall time). The ILFD was then a schematic with its wire estimates; the calibration has not been run again with the drawn ILFD:
 
 | Window | Trial code | Count | Decision | Margin (counts) | f_VCO (GHz) | Model trial, count |
 |---|---|---|---|---|---|---|
@@ -287,26 +288,42 @@ The README gives the first chained run, whose chain broke at one preset, and the
 
 ## CPU time of each bench
 
-Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1`, one bench at a time with nothing else running, in a clean clone of commit dff9977 on 2026-12-21 (8-core AMD EPYC). The flow ran from an empty build folder with NUM_CORES left at 8, as CI leaves it.
+Single-thread CPU time of one run of each bench, taken with `/usr/bin/time` around `signoff sim ... -j 1`, one bench at a time with nothing else running, in a clean clone of commit db56e89 on 2026-12-22 (8-core AMD EPYC), with both tanks extracted. The flow is the figure of a clean clone of commit dff9977, from an empty build folder with NUM_CORES left at 8, as CI leaves it; the logic has not changed since.
 
 | Bench | CPU time a run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
-| wake | 52.9 s | 9 | 7.9 |
-| lockrange | 25.0 s | 18 | 7.5 |
-| model | 1 min 49 s | 3 | 5.5 |
+| wake | 1 min 42 s | 9 | 15.3 |
+| lockrange | 46.9 s | 18 | 14.1 |
+| model | 3 min 26 s | 3 | 10.3 |
+| ilfd_hold | 1 min 38 s | 3 | 4.9 |
+| supply | 3 min 22 s | 1 | 3.4 |
+| coverage | 59.1 s | 3 | 3.0 |
 | flow | 2 min 45 s | 1 | 2.8 |
-| supply | 2 min 9 s | 1 | 2.1 |
-| coverage | 32.1 s | 3 | 1.6 |
-| startup | 8.9 s | 9, with the two circuit faults | 1.3 |
-| powerdown | 54.5 s | 1 | 0.9 |
-| logic | 6.4 s | 3, with the two logic faults | 0.3 |
-| core_startup | 5.4 s | 3 | 0.3 |
-| noise | 6.8 s | 1 | 0.1 |
+| startup | 17.7 s | 9, with the two circuit faults | 2.7 |
+| powerdown | 1 min 19 s | 1 | 1.3 |
+| logic | 8.0 s | 3, with the two logic faults | 0.4 |
+| core_startup | 7.8 s | 3 | 0.4 |
+| noise | 15.2 s | 1 | 0.3 |
+| DRC, LVS and extraction of ilfd and vco_core | 15.9 s | 1 each, and LVS again for each layout fault | 0.3 |
 
-The benches add up to about 30 CPU minutes. The quiet clean-clone CI run of the same commit took 30.1 CPU minutes and 6 min 32 s; the README's CPU section gives the earlier runs.
+The benches add up to about 59 CPU minutes. The quiet clean-clone CI run of the same commit took 53.1 CPU minutes and 11 min 35 s; the README's CPU section gives the two-core run and what the drawn ILFD added.
 
 ## Drawn VCO core
 
 The VCO core (the cross-coupled pair, its tail and the switched bank as a common-centroid unit array) is drawn in Magic by layout/vco_core.tcl. It passes the kit's DRC and LVS in `signoff run signoff/vco_core.toml`, and every transistor bench of the macro simulates it as extracted.
 
 ![Drawn VCO core](vco_core_layout.png)
+
+## Drawn ILFD
+
+The ILFD (the PMOS pair, its DC tail and injection device, the switched bank as a common-centroid unit array, the fine-tune copy and the fixed capacitors) is drawn in Magic by layout/ilfd.tcl, 240 x 141 um. It passes the kit's DRC and LVS in `signoff run signoff/ilfd.toml`, and every transistor bench of the macro simulates it as extracted. Magic's extraction puts 44 to 47 fF from each LO net to vss, 39 fF between them, 115 fF on the tail node and 10 fF on the injection gate (whose coupling to each LO net is 0.04 fF).
+
+Alone with its coil, its LO load, the bias cell and tune_hold, and injected through the buffer at the VCO's amplitude at each corner, the extracted ILFD divides by exactly 2 at 1.5% above and below twice its free-running frequency at codes 0 and 15 (ilfd_hold, at most 1.29 ppm). At fast it loses lock at 1.75% on both sides (copies of the bench at 1.75% and 2%, run with `signoff sim` at fast on the extraction of commit 79d6d77), so the row has less than 0.25% of detuning to spare there. The figures are the clean-clone CI run of commit db56e89.
+
+| Corner | Free-running, code 0 / 15 (GHz) | Held vctl | ilfd_hold (ppm) |
+|---|---|---|---|
+| tt | 2.281 / 2.592 | 0.953 V | 1.16 |
+| slow | 2.198 / 2.537 | 0.928 V | 1.29 |
+| fast | 2.364 / 2.645 | 0.993 V | 0.00 |
+
+![Drawn ILFD](ilfd_layout.png)

@@ -127,3 +127,17 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - The off bank plates are charged through source followers that end in subthreshold, so they creep upwards for microseconds after a wake (bit 3's plate rose from 0.91 to 1.07 V between 40 and 215 ns at tt, about 6 kHz of VCO a mV). The plan's 12 ns for the bank plates covers their jump, not this tail. The pushing bench steps late enough to keep the creep near 1% of each step's shift; over a search it was estimated at a few tenths of a count at most, and not measured.
 - The model's varactor is a quadratic through three levels, while the transistor tuning curve is S-shaped (at code 8 and fast, 58 MHz/V at both ends and 168 MHz/V in the middle). Between its fitted levels the model is off by up to about 0.3%, and its tuning gain at mid-span reads about two thirds of the transistors'. This is not repaired; the datasheet states it.
 - The first clean-clone CI after the parameter sets were made again (commit 0158c39) failed 5 script tests of the calibration chain. Their targets and counts had been chosen on the typical set of commit 7171aa4, which the tests read from model/. The chain and calibration scripts now take the folder of parameter sets as an option, and the tests use a set of their own in tests/cases.
+
+## Drawn ILFD
+
+- The floorplan's wiring estimate (90 fF from each LO net to vss, 40 fF between them, 30 fF on the tail, 20 fF on each copy gate and 3 fF on each bank plate) fell well short of what Magic extracted from the drawn ILFD: about 222 fF on each LO net in all (44 to 47 fF to vss, 39 fF to the other side, 34 fF to the tail, 30 fF to vdd, 45 fF to its copy gate), 115 fF on the tail and about 7 fF on each bank plate. The ILFD schematic had been re-centred on the estimate (fixed MIM halves of 9.4 um, bank units of 4.54 um). Extracted, its free-running frequency at tt and the held level fell from 2279.5, 2431.4 and 2592.7 MHz at codes 0, 8 and 15 to 2254.1, 2393.7 and 2539.3 MHz, and its span shrank with the larger plates. Fixed halves of 8.88 um and units of 4.62 um put it back within 0.1% of its centring on the schematic.
+- Extracted, the divider's centring against half the VCO spreads by corner, because the wiring capacitance is the same at every corner while the MIM and MOS capacitance moves. At fast the divider sits about 1% below the middle of its lock range and at slow about 1% above, with tt in the middle. The least lock-edge margin fell from 1.90% at fast on the floorplan estimate to 1.29% (slow, code 15, low end) on the first drawn ILFD (make lockedges on commit 8535b78). This is not repaired; it stays above the planned 0.7%.
+- ilfd_hold missed at fast on the first drawn ILFD: 1263 ppm at code 0, where the divider slipped a cycle about every 40 ns at 1.5% from its free-running frequency on either side. The lock range had narrowed, since the tail node's 115 fF takes part of the injected current (Iinj/Iosc of the model's fit fell from 0.764 to 0.695 at fast). With M4 widened alone to 55 um the case still read 858 ppm, and with the LO-to-tail coupling cut to a third in a copy of the netlist 47 ppm, still drifting. The DC tail M3 went from 20 to 10 um and the injection device M4 from 45 to 55 um, so the tail current stays the same and the injection device carries 85% of it; the free-running frequency moved by under 0.1 MHz and every case locks. At fast the divider alone still loses lock at 1.75% on both sides.
+- The lock-edge ramp ended at 3.25% of the divider's frequency, and at slow, code 0, low end the divider held to its end. The model bench refuses an edge that is only a bound, so the ramp now runs to about 4% at the same rate.
+- R1's lower end touched the tap rings of M3 and M4 (poly.5), because its head sits 1.08 um above the poly end. The ib line moved to 1.8 um above the tail row.
+- The lower gate pads of the single-finger pfets M1 and M2 were under met1's minimum area. They are stretched by 0.3 um, as the VCO core's pull-down is.
+- The 0.30 um vctl strap over M50 and M51, on their 0.48 um pitch, left met2 notches under 0.14 um between its via pads. It is 0.4 um wide now.
+- The shared source/drain pitch gave 0.51 um at L = 0.18 um with interleaved gate contacts, but the generator draws 0.48 um, since it stretches gates under 0.19 um. The pitch is now max(L, 0.19) + 0.29 with interleaved contacts, unchanged at L = 0.15 um. The gates at L = 0.18 um have contacts on both sides whatever the generator's options say, so M3, M4, M50 and M51 have both gate bars, joined on m3.
+- Moving the bank's straps into the shared drawing file moved the strap_via_missing fault from layout/vco_core.tcl to layout/draw.tcl. The patch was made again with the same slip; the VCO core's LVS still fails on it.
+- The first ilfd_hold deck measured the free-running frequency over the first 6 to 15 ns, and 20 LO cycles did not fit at slow. Each free-running run now lasts 20 ns and is measured from 9 ns, within 0.01% of a window from 30 ns.
+- At fast and code 0 the locked phase still drifted by about 150 ppm at 20 ns and 46 ppm at 30 ns. Each injected case now runs 72 ns and is measured from 60 ns.
