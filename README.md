@@ -224,7 +224,7 @@ The benches add up to about 59 CPU minutes. The quiet clean-clone CI run of the 
 - ilfd_hold, 4.9 CPU minutes for its three corners, priced at 87 to 89 CPU seconds a corner on the extraction of commit 8535b78 before it went in;
 - DRC, LVS and extraction of the ILFD and its layout fault, about 12 seconds.
 
-The architecture's section Budgets gives 97 CPU minutes for a quiet clean-clone run of an earlier commit on a slower machine, where the benches ran four to eight times slower than in this table. CI stays within its 150 CPU minutes here.
+A clean-clone CI run pinned to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME, under `/usr/bin/time`, on commit 2447477, whose tree differs from db56e89 only in documents and a comment of the ilfd_hold deck) took 32 min 2 s of wall time and 58.5 CPU minutes, with the same verdicts, the same figures in every row compared (lo_locked, lo_locked_typical, enable_to_lock, vco_startup, coverage_low, divider_lock and its mismatch samples, search_margin, model_agreement, supply, power-down, phase noise, core_startup and ilfd_hold), and 219 script tests passed with the one listed miss. That is well inside CI's 120 minutes. The architecture's section Budgets gives 97 CPU minutes for a quiet clean-clone run of an earlier commit on a slower machine, where the benches ran four to eight times slower than in this table. CI stays within its 150 CPU minutes here.
 
 What was tried to bring the table's figures down:
 - The model bench at a 3 ps step took only 5% less CPU time, and the flow at 30% core utilisation 9% less, so neither was kept.
