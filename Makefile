@@ -69,30 +69,22 @@ $(BUILD)/flow/done: $(FLOW_INPUTS)
 # Magic goes on after a script error, so the rule checks for the GDS it should have written.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/vco_core.gds $(BUILD)/pex/vco_core.spice $(BUILD)/layout/ilfd.gds $(BUILD)/pex/ilfd.spice
+DRAWN := vco_core ilfd
 
-$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl layout/draw.tcl
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN)) $(patsubst %,$(BUILD)/pex/%.spice,$(DRAWN))
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	VCO_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/vco_core.log 2>&1
-	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/vco_core.log"; exit 1; }
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/$*.log"; exit 1; }
 
 # Magic writes each finger as its own device; merged, a transient runs about twice as fast.
-$(BUILD)/pex/vco_core.spice: $(BUILD)/layout/vco_core.gds $(BUILD)/xschem/vco_core.spice scripts/merge_fingers.py
+# Each drawn cell is extracted through its own configuration, signoff/CELL.toml.
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/merge_fingers.py
 	@mkdir -p $(dir $@)
-	signoff extract signoff/vco_core.toml vco_core -D pex= --to $(BUILD)/extracted
-	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/vco_core.spice $@
-
-$(BUILD)/layout/ilfd.gds: layout/ilfd.tcl layout/draw.tcl
-	@mkdir -p $(dir $@)
-	@rm -f $@
-	ILFD_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/ilfd.log 2>&1
-	@test -s $@ || { echo "Magic wrote no $@, see $(BUILD)/layout/ilfd.log"; exit 1; }
-
-$(BUILD)/pex/ilfd.spice: $(BUILD)/layout/ilfd.gds $(BUILD)/xschem/ilfd.spice scripts/merge_fingers.py
-	@mkdir -p $(dir $@)
-	signoff extract signoff/ilfd.toml ilfd -D pex= --to $(BUILD)/extracted
-	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/ilfd.spice $@
+	signoff extract signoff/$*.toml $* -D pex= --to $(BUILD)/extracted
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 layout-plot: doc/vco_core_layout.png doc/ilfd_layout.png
 

@@ -64,8 +64,6 @@ ikick lo_n lo_p pwl(0 0 10p {kick} 110p {kick} 120p 0)
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 option numdgt=7
 
 * CASES
@@ -178,7 +176,6 @@ if failed < 1
     echo "{$name}_lo_swing_v = $&lo_swing_v"
     echo "{$name}_drive_amplitude_v = $&drive_amplitude_v"
     echo "{$name}_error_ppm = $&error_ppm"
-    wrdata ilfd_hold_{$name}.txt lo tank
     set error = $&error_ppm
     setplot const
     if $error > worst_ppm

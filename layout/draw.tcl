@@ -134,6 +134,68 @@ proc nearest {xs x} {
     return $best
 }
 
+# Vias on every source/drain stripe and on both sides of the guard ring, for a
+# device whose stripes and ring are all one net.
+proc tie_stripes {l nf cx cy ring} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        cut via1 [expr {$cx + [stripe_x $l $nf $k]}] $cy
+    }
+    cut via1 [expr {$cx - $ring}] $cy
+    cut via1 [expr {$cx + $ring}] $cy
+}
+
+# CROSS-COUPLED PAIR ROW
+# One half-device of the pair: its drains on the m2 line at drain_y, its
+# sources on the lines at source_off either side of the row.
+proc pair_stripes {l nf cx cy drain_y source_off} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$cx + [stripe_x $l $nf $k]}]
+        if {$k % 2 == 1} {
+            cut via1 $sx $drain_y
+        } else {
+            cut via1 $sx [expr {$cy - $source_off}]
+            cut via1 $sx [expr {$cy + $source_off}]
+        }
+    }
+}
+
+# Guard rings joined on m1 between the cells, and the row's m2 lines: sources,
+# drains, and the near and far gate lines on either side.
+proc pair_lines {ring_sides x0 x1 cy fw source_off drain_off gate_near gate_far} {
+    foreach {left right} [lrange $ring_sides 1 end-1] {
+        rect m1 [expr {$left - 0.115}] [expr {$cy - $fw / 2.0 - 0.7}] [expr {$right + 0.115}] [expr {$cy + $fw / 2.0 + 0.7}]
+    }
+    foreach {y width} [list [expr {$cy - $source_off}] 0.36 [expr {$cy + $source_off}] 0.36 \
+            [expr {$cy - $drain_off}] 0.36 [expr {$cy + $drain_off}] 0.36 \
+            [expr {$cy - $gate_near}] 0.4 [expr {$cy + $gate_near}] 0.4 \
+            [expr {$cy - $gate_far}] 0.4 [expr {$cy + $gate_far}] 0.4] {
+        rect m2 $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+    }
+}
+
+# TANK BUSES AND OUTPUT
+# The two m4 tank buses across every strap and drop in bus_xs, pinned at the
+# centre: the negative side's bus nearer the array.
+proc tank_buses {pos_name neg_name} {
+    global bus_xs bus_n_y bus_p_y center_x
+    set x0 [expr {[tcl::mathfunc::min {*}$bus_xs] - 1.2}]
+    set x1 [expr {[tcl::mathfunc::max {*}$bus_xs] + 1.2}]
+    rect m4 $x0 [expr {$bus_n_y - 0.8}] $x1 [expr {$bus_n_y + 0.8}]
+    rect m4 $x0 [expr {$bus_p_y - 0.8}] $x1 [expr {$bus_p_y + 0.8}]
+    pin $neg_name m4 [expr {$center_x - 1.0}] [expr {$bus_n_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_n_y + 0.8}]
+    pin $pos_name m4 [expr {$center_x - 1.0}] [expr {$bus_p_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_p_y + 0.8}]
+}
+
+# Magic drops some contact cuts where a via of the top cell lands on a
+# generator cell, so each block is written flat.
+proc write_flat {cell path} {
+    select top cell
+    flatten $cell
+    load $cell
+    file mkdir [file dirname $path]
+    gds write $path
+}
+
 # BANK PLATE RESISTOR
 # Segments of one resistor cell in series, joined at alternate ends: the first
 # segment's upper head goes to the plate on m3, the last one's lower head to
@@ -412,12 +474,15 @@ proc fixed_halves {cell} {
 
 # BANK DRIVERS AND GATE RAIL
 # Drawn from the device cells PREFIX_pullup, _drvp, _drvn and _rail_cap and the
-# divider's resistor cell. buses holds the x of the west bus verticals (vss,
-# g0..g3, r0..r3); the drivers' ends on them are left in bus_ends.
-proc bank_drivers {prefix divider_cell divider_l buses} {
+# divider's resistor cell. The west bus verticals (vss, g0..g3, r0..r3) run
+# from the drivers' ends to the array's channel taps.
+proc bank_drivers {prefix divider_cell divider_l} {
     global drvp_box drvn_box rail_cap_box driver_pw driver_pl driver_nw driver_nl
-    global rail_top rail_bottom rail_cap_w rail_cap_l res_pitch
-    global bus_ends vss_rail_y top_rail_y en_switch_x en_y
+    global rail_top rail_bottom rail_cap_w rail_cap_l res_pitch track_count
+    global bus_taps bus_ends vss_rail_y top_rail_y en_switch_x en_y
+
+    set buses {}
+    for {set index 0} {$index < $track_count} {incr index} {lappend buses [bus_x $index]}
 
     # inverters
     # Two rows under the array's south-west corner, clear of the tap strips.
@@ -586,4 +651,11 @@ proc bank_drivers {prefix divider_cell divider_l buses} {
     rect m1 [expr {$en_switch_x - 0.15}] [expr {$drvn_y + $n_gate_hi}] [expr {$en_switch_x + 0.15}] [expr {$en_y + 0.16}]
     cut via1 $en_switch_x $en_y
     pin en m2 [expr {$en_switch_x - 0.3}] [expr {$en_y - 0.2}] [expr {$en_switch_x + 0.3}] [expr {$en_y + 0.2}]
+
+    # bit buses: g k from its driver track, na k and nb k from their resistor stubs
+    for {set index 1} {$index < $track_count} {incr index} {
+        set ends [concat $bus_taps($index) $bus_ends($index)]
+        set x [lindex $buses $index]
+        rect m3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
+    }
 }

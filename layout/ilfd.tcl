@@ -48,7 +48,7 @@ set bank_map {
     {3 3 2 3 3}
 }
 
-set out_gds [expr {[info exists env(ILFD_GDS)] ? $env(ILFD_GDS) : "build/layout/ilfd.gds"}]
+set out_gds [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/ilfd.gds"}]
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -124,15 +124,7 @@ bank_straps
 set bus_xs $strap_xs
 
 # BANK DRIVERS AND GATE RAIL
-set buses {}
-for {set index 0} {$index < $track_count} {incr index} {lappend buses [bus_x $index]}
-bank_drivers ilfd ilfd_rail_res $rail_res_l $buses
-
-for {set index 1} {$index < $track_count} {incr index} {
-    set ends [concat $bus_taps($index) $bus_ends($index)]
-    set x [bus_x $index]
-    rect m3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
-}
+bank_drivers ilfd ilfd_rail_res $rail_res_l
 
 # PMOS PAIR
 # Dummy, M5, M6, M6, M5, dummy in one row north of the buses, with an n-well
@@ -176,15 +168,7 @@ foreach kind {dummy m5 m6 m6 m5 dummy} {
     place ilfd_pair $cx $pair_y
     lappend ring_sides [expr {$cx - $pair_ring}] [expr {$cx + $pair_ring}]
     set drain_y [expr {$kind eq "m5" ? $pair_y - $drain_off : $pair_y + $drain_off}]
-    for {set k 0} {$k <= $pair_half_nf} {incr k} {
-        set sx [expr {$cx + [stripe_x $pair_l $pair_half_nf $k]}]
-        if {$k % 2 == 1} {
-            cut via1 $sx $drain_y
-        } else {
-            cut via1 $sx [expr {$pair_y - $source_off}]
-            cut via1 $sx [expr {$pair_y + $source_off}]
-        }
-    }
+    pair_stripes $pair_l $pair_half_nf $cx $pair_y $drain_y $source_off
 
     # Gate bars, then stubs to the gate lines: M5 gates are lon, M6 gates lop.
     # lon takes the far line on the north side and the near one on the south,
@@ -200,18 +184,9 @@ foreach kind {dummy m5 m6 m6 m5 dummy} {
 rect nwell $row_left [expr {$pair_y - [lindex $pair_box 3]}] $row_right [expr {$pair_y + [lindex $pair_box 3]}]
 
 # rings joined on m1 between the cells and on an m2 strap to the tail verticals
-foreach {left right} [lrange $ring_sides 1 end-1] {
-    rect m1 [expr {$left - 0.115}] [expr {$pair_y - $pair_fw / 2.0 - 0.7}] [expr {$right + 0.115}] [expr {$pair_y + $pair_fw / 2.0 + 0.7}]
-}
+pair_lines $ring_sides $line_x0 $line_x1 $pair_y $pair_fw $source_off $drain_off $gate_near $gate_far
 rect m2 [expr {[lindex $tail_x 0] - 0.2}] [expr {$pair_y - 0.15}] [expr {[lindex $tail_x 1] + 0.2}] [expr {$pair_y + 0.15}]
 foreach x $ring_sides {cut via1 $x $pair_y}
-
-foreach {y width} [list [expr {$pair_y - $source_off}] 0.36 [expr {$pair_y + $source_off}] 0.36 \
-        [expr {$pair_y - $drain_off}] 0.36 [expr {$pair_y + $drain_off}] 0.36 \
-        [expr {$pair_y - $gate_near}] 0.4 [expr {$pair_y + $gate_near}] 0.4 \
-        [expr {$pair_y - $gate_far}] 0.4 [expr {$pair_y + $gate_far}] 0.4] {
-    rect m2 $line_x0 [expr {$y - $width / 2.0}] $line_x1 [expr {$y + $width / 2.0}]
-}
 foreach x $lop_x {
     foreach y [list [expr {$pair_y - $drain_off}] [expr {$pair_y - $gate_far}] [expr {$pair_y + $gate_near}]] {cut via2 $x $y}
     rect m3 [expr {$x - 0.2}] [expr {$bus_p_y - 0.4}] [expr {$x + 0.2}] [expr {$pair_y + $gate_near + 0.2}]
@@ -379,11 +354,7 @@ set m7_x [on_grid [expr {$line_x0 - 1.5 - $moscap_half}]]
 set m8_x [on_grid [expr {$line_x1 + 1.5 + $moscap_half}]]
 foreach cx [list $m7_x $m8_x] bus_y [list $bus_p_y $bus_n_y] {
     place ilfd_moscap $cx $pair_y
-    for {set k 0} {$k <= $moscap_nf} {incr k} {
-        cut via1 [expr {$cx + [stripe_x $moscap_l $moscap_nf $k]}] $pair_y
-    }
-    cut via1 [expr {$cx - $moscap_ring}] $pair_y
-    cut via1 [expr {$cx + $moscap_ring}] $pair_y
+    tie_stripes $moscap_l $moscap_nf $cx $pair_y $moscap_ring
     rect m2 [expr {$cx - $moscap_ring - 0.2}] [expr {$pair_y - 0.15}] [expr {$cx + $moscap_ring + 0.2}] [expr {$pair_y + 0.15}]
     cut via2 $cx $pair_y
     rect m3 [expr {$cx - 0.2}] [expr {$pair_y - 0.2}] [expr {$cx + 0.2}] [expr {$vdd_y + 0.2}]
@@ -457,11 +428,7 @@ foreach sense {1 -1} orient {h ""} vdd_x [list $vdd_spine_x $vdd_east] {
     set riser_x [expr {$cx - $sense * ($copy_mim / 2.0 + 0.45)}]
     set dev_x [on_grid [expr {$riser_x + $sense * ($copy_dev_half - 1.5)}]]
     place ilfd_copy $dev_x $copy_y
-    for {set k 0} {$k <= $copy_nf} {incr k} {
-        cut via1 [expr {$dev_x + [stripe_x $copy_l $copy_nf $k]}] $copy_y
-    }
-    cut via1 [expr {$dev_x - $copy_ring}] $copy_y
-    cut via1 [expr {$dev_x + $copy_ring}] $copy_y
+    tie_stripes $copy_l $copy_nf $dev_x $copy_y $copy_ring
     rect m2 [expr {$dev_x - $copy_ring - 0.2}] [expr {$copy_y - 0.2}] [expr {$dev_x + $copy_ring + 0.2}] [expr {$copy_y + 0.2}]
     foreach side {1 -1} {
         gate_bar $copy_l $copy_nf $dev_x $copy_y $copy_lo $copy_hi $side
@@ -481,19 +448,8 @@ rect m4 $vctl_x0 [expr {$copy_y - 0.4}] $vctl_x1 [expr {$copy_y + 0.4}]
 pin vctl m4 [expr {$center_x - 1.0}] [expr {$copy_y - 0.4}] [expr {$center_x + 1.0}] [expr {$copy_y + 0.4}]
 
 # TANK BUSES AND PINS
-set bus_x0 [expr {[tcl::mathfunc::min {*}$bus_xs] - 1.2}]
-set bus_x1 [expr {[tcl::mathfunc::max {*}$bus_xs] + 1.2}]
-rect m4 $bus_x0 [expr {$bus_n_y - 0.8}] $bus_x1 [expr {$bus_n_y + 0.8}]
-rect m4 $bus_x0 [expr {$bus_p_y - 0.8}] $bus_x1 [expr {$bus_p_y + 0.8}]
-pin lon m4 [expr {$center_x - 1.0}] [expr {$bus_n_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_n_y + 0.8}]
-pin lop m4 [expr {$center_x - 1.0}] [expr {$bus_p_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_p_y + 0.8}]
+tank_buses lop lon
 
 # OUTPUT
-# Written flat, as the VCO core, so that no via of the top cell lands on a
-# generator cell's contact.
-select top cell
-flatten ilfd
-load ilfd
-file mkdir [file dirname $out_gds]
-gds write $out_gds
+write_flat ilfd $out_gds
 quit -noprompt

@@ -38,7 +38,7 @@ set bank_map {
     {3 3 2 3 3}
 }
 
-set out_gds [expr {[info exists env(VCO_CORE_GDS)] ? $env(VCO_CORE_GDS) : "build/layout/vco_core.gds"}]
+set out_gds [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/vco_core.gds"}]
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -85,9 +85,7 @@ bank_straps
 
 # BANK DRIVERS AND GATE RAIL
 # The divider's segments are plate resistor segments.
-set buses {}
-for {set index 0} {$index < $track_count} {incr index} {lappend buses [bus_x $index]}
-bank_drivers vco_core vco_core_res $segment_l $buses
+bank_drivers vco_core vco_core_res $segment_l
 
 # CROSS-COUPLED PAIR
 # Dummy, M1, M2, M2, M1, dummy in one row north of the tank buses. Drains and
@@ -130,15 +128,7 @@ foreach kind {dummy m1 m2 m2 m1 dummy} {
     place vco_core_pair $cx $pair_y
     lappend ring_sides [expr {$cx - [lindex $pair_box 2] + 0.21}] [expr {$cx + [lindex $pair_box 2] - 0.21}]
     set drain_y [expr {$kind eq "m1" ? $pair_y - $drain_off : $pair_y + $drain_off}]
-    for {set k 0} {$k <= $pair_half_nf} {incr k} {
-        set sx [expr {$cx + [stripe_x $pair_l $pair_half_nf $k]}]
-        if {$k % 2 == 1} {
-            cut via1 $sx $drain_y
-        } else {
-            cut via1 $sx [expr {$pair_y - $source_off}]
-            cut via1 $sx [expr {$pair_y + $source_off}]
-        }
-    }
+    pair_stripes $pair_l $pair_half_nf $cx $pair_y $drain_y $source_off
 
     # gate bars, then stubs to the gate lines: M1 gates are outn, M2 gates outp
     set reach [expr {$kind eq "m1" ? $gate_far : $gate_near}]
@@ -150,18 +140,8 @@ foreach kind {dummy m1 m2 m2 m1 dummy} {
     set x [expr {$x + $pair_cell_w + 0.3}]
 }
 
-# vss between the guard rings
-foreach {left right} [lrange $ring_sides 1 end-1] {
-    rect m1 [expr {$left - 0.115}] [expr {$pair_y - $pair_fw / 2.0 - 0.7}] [expr {$right + 0.115}] [expr {$pair_y + $pair_fw / 2.0 + 0.7}]
-}
-
-# m2 straps and gate lines, m3 verticals at both ends
-foreach {y width} [list [expr {$pair_y - $source_off}] 0.36 [expr {$pair_y + $source_off}] 0.36 \
-        [expr {$pair_y - $drain_off}] 0.36 [expr {$pair_y + $drain_off}] 0.36 \
-        [expr {$pair_y - $gate_near}] 0.4 [expr {$pair_y + $gate_near}] 0.4 \
-        [expr {$pair_y - $gate_far}] 0.4 [expr {$pair_y + $gate_far}] 0.4] {
-    rect m2 $line_x0 [expr {$y - $width / 2.0}] $line_x1 [expr {$y + $width / 2.0}]
-}
+# vss between the guard rings, m2 straps and gate lines, m3 verticals at both ends
+pair_lines $ring_sides $line_x0 $line_x1 $pair_y $pair_fw $source_off $drain_off $gate_near $gate_far
 foreach x $outp_x {
     foreach y [list [expr {$pair_y - $drain_off}] [expr {$pair_y - $gate_near}] [expr {$pair_y + $gate_near}]] {cut via2 $x $y}
     rect m3 [expr {$x - 0.2}] [expr {$bus_p_y - 0.4}] [expr {$x + 0.2}] [expr {$pair_y + $gate_near + 0.2}]
@@ -257,13 +237,6 @@ cut via1 $pair_ring_left $pair_y
 cut via2 [bus_x 0] $pair_y
 rect m3 [expr {[bus_x 0] - 0.2}] [expr {$vss_rail_y - 0.2}] [expr {[bus_x 0] + 0.2}] [expr {$tail_vss_y + 0.3}]
 
-# bit buses: g k from its driver track, na k and nb k from their resistor stubs
-for {set index 1} {$index < $track_count} {incr index} {
-    set ends [concat $bus_taps($index) $bus_ends($index)]
-    set x [bus_x $index]
-    rect m3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
-}
-
 # FIXED TANK CAPACITANCE
 # The thick-oxide MOS capacitors flank the pair row, M6 (outp) west and M7 (outn)
 # east; C1 sits west of M6 above the buses.
@@ -280,11 +253,7 @@ if {$moscap_w > 0} {
     set m7_x [on_grid [expr {$line_x1 + 1.0 + $moscap_half}]]
     foreach cx [list $m6_x $m7_x] bus_y [list $bus_p_y $bus_n_y] {
         place vco_core_moscap $cx $pair_y
-        for {set k 0} {$k <= $moscap_nf} {incr k} {
-            cut via1 [expr {$cx + [stripe_x $moscap_l $moscap_nf $k]}] $pair_y
-        }
-        cut via1 [expr {$cx - $moscap_ring}] $pair_y
-        cut via1 [expr {$cx + $moscap_ring}] $pair_y
+        tie_stripes $moscap_l $moscap_nf $cx $pair_y $moscap_ring
         set first [expr {$cx + [stripe_x $moscap_l $moscap_nf 0] + $moscap_pitch / 2.0}]
         set last [expr {$cx + [stripe_x $moscap_l $moscap_nf [expr {$moscap_nf - 1}]] + $moscap_pitch / 2.0}]
         set lo [expr {$pair_y - $moscap_fw / 2.0 - 0.39}]
@@ -312,19 +281,8 @@ rect m2 [expr {$vss_left - 0.2}] [expr {$pair_y - 0.15}] [expr {$vss_right + 0.2
 foreach x $ring_sides {cut via1 $x $pair_y}
 
 # TANK BUSES AND PINS
-set bus_x0 [expr {[tcl::mathfunc::min {*}$bus_xs] - 1.2}]
-set bus_x1 [expr {[tcl::mathfunc::max {*}$bus_xs] + 1.2}]
-rect m4 $bus_x0 [expr {$bus_n_y - 0.8}] $bus_x1 [expr {$bus_n_y + 0.8}]
-rect m4 $bus_x0 [expr {$bus_p_y - 0.8}] $bus_x1 [expr {$bus_p_y + 0.8}]
-pin outn m4 [expr {$center_x - 1.0}] [expr {$bus_n_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_n_y + 0.8}]
-pin outp m4 [expr {$center_x - 1.0}] [expr {$bus_p_y - 0.8}] [expr {$center_x + 1.0}] [expr {$bus_p_y + 0.8}]
+tank_buses outp outn
 
 # OUTPUT
-# Magic drops some contact cuts where a via of the top cell lands on a
-# generator cell, so the core is written flat.
-select top cell
-flatten vco_core
-load vco_core
-file mkdir [file dirname $out_gds]
-gds write $out_gds
+write_flat vco_core $out_gds
 quit -noprompt

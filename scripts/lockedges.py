@@ -17,6 +17,7 @@ from model_bench import source_revision
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["bias", "vco_core", "vco_varactor", "coil_1n", "vco_buffer", "ilfd", "coil_4n", "cml_div2"]
+DRAWN = ("vco_core", "ilfd")           # simulated as extracted from their layouts
 COIL_H = {"vco": 1e-9, "ilfd": 4e-9}   # differential inductance of coil_1n and coil_4n
 TANK_INDEX = {"vco": 1, "ilfd": 2}
 RAMP_START = 60e-9                     # bench/lockedges.sp
@@ -154,20 +155,16 @@ def main(argv=None):
     parser.add_argument("--codes", default="0,8,15")
     parser.add_argument("--ends", default="low,high")
     parser.add_argument("--cells", default=str(ROOT / "build" / "xschem"))
-    parser.add_argument("--core", default=str(ROOT / "build" / "pex" / "vco_core.spice"),
-                        help="netlist of vco_core, by default the drawn core as extracted")
-    parser.add_argument("--ilfd", default=str(ROOT / "build" / "pex" / "ilfd.spice"),
-                        help="netlist of ilfd, by default the drawn divider as extracted")
+    parser.add_argument("--pex", default=str(ROOT / "build" / "pex"),
+                        help="folder of the drawn cells' extracted netlists")
     parser.add_argument("--out", default=str(ROOT / "build" / "lockedges"))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
     corners = read_corners(ROOT / "signoff" / "ocalock.limits.toml")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    cells_dir = Path(args.cells).resolve()
-    netlists = {cell: cells_dir / f"{cell}.spice" for cell in CELLS}
-    netlists["vco_core"] = Path(args.core).resolve()
-    netlists["ilfd"] = Path(args.ilfd).resolve()
+    folders = {cell: Path(args.pex if cell in DRAWN else args.cells).resolve() for cell in CELLS}
+    netlists = {cell: folders[cell] / f"{cell}.spice" for cell in CELLS}
     missing = [cell for cell, path in netlists.items() if not path.is_file()]
     if missing:
         print(f"lockedges: no netlist for {', '.join(missing)}", file=sys.stderr)

@@ -106,14 +106,11 @@ def test_corner_header_follows_the_corner():
     assert ".temp -40" in header and ".param vdd=1.62" in header
 
 
-def test_missing_core_fails(tmp_path, capsys):
-    assert lockedges.main(["--core", str(tmp_path / "vco_core.spice")]) == 1
-    assert "vco_core" in capsys.readouterr().err
-
-
-def test_missing_ilfd_fails(tmp_path, capsys):
-    assert lockedges.main(["--ilfd", str(tmp_path / "ilfd.spice")]) == 1
-    assert "ilfd" in capsys.readouterr().err
+def test_missing_extractions_fail(tmp_path, capsys):
+    assert lockedges.main(["--pex", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "vco_core" in error and "ilfd" in error
+    assert "bias" not in error
 
 
 def test_written_table_names_its_run_for_the_model_bench(tmp_path):

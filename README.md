@@ -177,7 +177,7 @@ Magic writes every finger as its own device. scripts/merge_fingers.py merges the
 
 layout/ilfd.tcl draws ilfd in Magic with the kit's device generators. The block is 240 x 141 um. The bank is the VCO core's 3 x 5 common-centroid array of unit cells in a ring of dummies, with 4.62 um MIM plates, a switch and two plate-bias resistors in every unit, and m5 straps up to the lon and lop buses on m4. North of the buses the PMOS pair (dummy, M5, M6, M6, M5, dummy) sits in an n-well of its own on the tail node, with the thick-oxide MOS capacitors, the fixed MIM halves and the fine-tune copy's coupling MIMs placed outward in mirrored pairs, so lop and lon carry the same devices. The copy's varactors sit above their MIMs and the 600 um bias resistors outside them. The DC tail and the injection device share one vdd n-well north of the pair, and the injection gate's wire runs about 16 um on m2 from the inj pin between vss lines and under a vss m3 cover. The bit drivers and the gate rail sit under the array's south-west corner, as in the VCO core. Every port is labelled on metal in the top cell.
 
-layout/draw.tcl holds what both scripts draw alike: the rectangle, via and pin helpers, the device cells, and the bank's geometry, units, straps, drivers and fixed MIM halves, from each block's own sizes and bank map.
+layout/draw.tcl holds what both scripts draw alike: the rectangle, via and pin helpers, the device cells, the bank's geometry, units, straps and drivers, the pair row's stripes and lines, the fixed MIM halves, the tank buses and the flat output, from each block's own sizes and bank map.
 
 Before the ILFD was drawn, its schematic carried a wiring estimate from the floorplan (90 fF from each LO net to vss, 40 fF between them, 30 fF on the tail, 8 fF on the injection gate, 20 fF on each copy gate and 3 fF on each bank plate), and lo_core's own wire estimates went. Re-centred on it at tt, the lockrange bench at fast read 14.5 ppm and `make lockedges` at fast a least margin of 1.90% (both on the tree of commit 48abf1f). Magic found much more: about 222 fF on each LO net in all, 115 fF on the tail and about 7 fF on each bank plate (doc/failures.md). The fixed MIM halves and the bank unit were then sized on the extracted divider, and the injection device widened, as below.
 
